@@ -1,0 +1,50 @@
+# barnacle-cells: build every view, then sign off
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CONFIGS := signoff/primitives.toml
+
+.PHONY: all views centroid unit signoff pending test clean
+
+all: views signoff
+
+$(VENV)/stamp: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -r requirements.txt
+	touch $@
+
+views: $(VENV)/stamp
+	$(PY) -m barnacle.build signoff/primitives.toml --out build
+	$(PY) benches/generate.py signoff/primitives.toml build/benches
+
+# every swept mirror and pair is a common-centroid cell
+centroid: views
+	$(PY) -m barnacle.centroid --json build/centroid.json \
+	  $$($(PY) -m barnacle.build signoff/primitives.toml --list | sed 's|.*|build/gds/&.gds|')
+
+unit: $(VENV)/stamp
+	$(PY) -m pytest -q -p no:cacheprovider tests
+
+# each configuration runs whole, even after one fails
+signoff: views
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+# every part runs, timed, even after one fails; the exit status tells
+test: $(VENV)/stamp
+	@status=0; \
+	for target in unit centroid; do \
+	  start=$$(date +%s); $(MAKE) --no-print-directory $$target || status=1; \
+	  echo "--- make $$target: $$(( $$(date +%s) - start )) s"; \
+	done; \
+	for config in $(CONFIGS); do \
+	  start=$$(date +%s); signoff run $$config || status=1; \
+	  echo "--- signoff run $$config: $$(( $$(date +%s) - start )) s"; \
+	done; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build

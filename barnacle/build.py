@@ -1,0 +1,60 @@
+"""Build the GDS, SPICE and centroid views of every cell in a signoff configuration.
+
+    python -m barnacle.build signoff/primitives.toml [--out build] [--cell NAME ...]
+"""
+
+import argparse
+import json
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+from barnacle import gds, primitives
+
+
+def cells_of(config):
+    """The swept cells: [library] cells. [[cell]] entries are primitives still to be drawn."""
+    with open(config, "rb") as handle:
+        data = tomllib.load(handle)
+    return list(data.get("library", {}).get("cells", []))
+
+
+def build(name, out):
+    cell = primitives.from_name(name)
+    gds_path = out / "gds" / f"{name}.gds"
+    spice_path = out / "spice" / f"{name}.spice"
+    centroid_path = out / "centroids" / f"{name}.json"
+    for path in (gds_path, spice_path, centroid_path):
+        path.parent.mkdir(parents=True, exist_ok=True)
+    gds.write(cell.design, gds_path)
+    spice_path.write_text(cell.spice())
+    centroid_path.write_text(json.dumps({"cell": name, "centroids_um": cell.centroids}, indent=1) + "\n")
+    return cell
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("config")
+    parser.add_argument("--out", default="build")
+    parser.add_argument("--cell", action="append", help="build only these cells")
+    parser.add_argument("--list", action="store_true", help="print the swept cells and build nothing")
+    args = parser.parse_args(argv)
+    names = args.cell or cells_of(args.config)
+    if args.list:
+        print("\n".join(names))
+        return 0
+    out = Path(args.out)
+    for name in names:
+        start = time.perf_counter()
+        try:
+            build(name, out)
+        except primitives.ParameterError as error:
+            print(f"{name}: {error}", file=sys.stderr)
+            return 1
+        print(f"built {name} in {time.perf_counter() - start:.2f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

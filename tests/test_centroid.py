@@ -1,0 +1,208 @@
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from barnacle import build, centroid, gds, primitives
+from barnacle.tech import GRID
+from cases import centroid_cases as cases
+
+ROOT = Path(__file__).resolve().parents[1]
+SIGNOFF_CELLS = build.cells_of(ROOT / "signoff" / "primitives.toml")
+
+
+def groups_by_nets(result):
+    return {group.nets: group for group in result.groups}
+
+
+def centroid_um(result, nets):
+    return result.centroid_um(groups_by_nets(result)[nets])
+
+
+# tolerance edge
+def test_matched_pair_passes(tmp_path):
+    result = centroid.check(cases.write(tmp_path / "pair.gds", cases.matched_pair()))
+    assert result.passed
+    assert result.worst[2] == 0
+    assert [group.nets for group in result.groups] == [("DA", "S"), ("DB", "S")]
+    assert [group.gates for group in result.groups] == [2, 2]
+
+
+def test_device_6nm_off_fails(tmp_path):
+    result = centroid.check(cases.write(tmp_path / "pair.gds", cases.matched_pair(shift_x=6)))
+    assert not result.passed
+    assert result.worst[2] == pytest.approx(6.0, abs=1e-9)
+    assert centroid_um(result, ("DB", "S"))[0] - centroid_um(result, ("DA", "S"))[0] == pytest.approx(0.006, abs=1e-9)
+
+
+def test_device_5nm_off_passes(tmp_path):
+    result = centroid.check(cases.write(tmp_path / "pair.gds", cases.matched_pair(shift_x=5)))
+    assert result.tolerance_nm == GRID == 5
+    assert result.worst[2] == pytest.approx(5.0, abs=1e-9)
+    assert result.passed
+
+
+def test_device_6nm_off_in_y_fails(tmp_path):
+    result = centroid.check(cases.write(tmp_path / "pair.gds", cases.matched_pair(shift_y=6)))
+    assert not result.passed
+    assert result.worst[2] == pytest.approx(6.0, abs=1e-9)
+    assert centroid_um(result, ("DB", "S"))[1] == pytest.approx(0.506, abs=1e-9)
+
+
+def test_tolerance_option(tmp_path):
+    path = cases.write(tmp_path / "pair.gds", cases.matched_pair(shift_x=6))
+    assert centroid.main([str(path)]) == 1
+    assert centroid.main([str(path), "--tolerance-nm", "6"]) == 0
+    assert centroid.main([str(path), "--tolerance-nm", "-1"]) == 2
+
+
+# worst pair, in both orders
+@pytest.mark.parametrize("offsets, worst_pair", [
+    ((0, 30, 10), ("n {DA, S}", "n {DB, S}")),
+    ((10, 0, 30), ("n {DB, S}", "n {DC, S}")),
+])
+def test_worst_of_three(tmp_path, offsets, worst_pair):
+    result = centroid.check(cases.write(tmp_path / "three.gds", cases.three_devices(offsets)))
+    first, second, distance = result.worst
+    assert (first.name, second.name) == worst_pair
+    assert distance == pytest.approx(30.0, abs=1e-9)
+    assert not result.passed
+
+
+@pytest.mark.parametrize("shift_n, shift_p, worst_pair, distance", [
+    (20, 10, ("n {DA, S}", "n {DB, S}"), 20.0),
+    (10, 20, ("p {PA, VP}", "p {PB, VP}"), 20.0),
+])
+def test_worst_across_polarities(tmp_path, shift_n, shift_p, worst_pair, distance):
+    result = centroid.check(cases.write(tmp_path / "both.gds", cases.two_polarities(shift_n, shift_p)))
+    first, second, worst = result.worst
+    assert (first.name, second.name) == worst_pair
+    assert worst == pytest.approx(distance, abs=1e-9)
+
+
+def test_polarities_are_compared_apart(tmp_path):
+    result = centroid.check(cases.write(tmp_path / "both.gds", cases.two_polarities(0, 0)))
+    assert [group.polarity for group in result.groups] == ["n", "n", "p", "p"]
+    assert result.passed
+
+
+def test_worst_pair_in_cli_output(tmp_path, capsys):
+    path = cases.write(tmp_path / "three.gds", cases.three_devices((10, 0, 30)))
+    assert centroid.main([str(path)]) == 1
+    output = capsys.readouterr().out
+    assert "worst pair: n {DB, S} to n {DC, S}, 30.000 nm" in output
+    assert "x     6.0300 um" in output
+    assert "FAIL" in output
+
+
+# cells that can't be checked
+def check_refused(path, capsys, reason):
+    with pytest.raises(centroid.CheckError, match=reason):
+        centroid.check(path)
+    assert centroid.main([str(path)]) == 2
+    output = capsys.readouterr().out
+    assert "ERROR, not checked" in output
+    assert "pass" not in output
+
+
+def test_missing_gds(tmp_path, capsys):
+    check_refused(tmp_path / "absent.gds", capsys, "no such file")
+
+
+def test_garbled_gds(tmp_path, capsys):
+    check_refused(cases.write_garbled(tmp_path / "garbled.gds"), capsys, "unreadable GDS")
+
+
+def test_truncated_gds(tmp_path, capsys):
+    whole = cases.write(tmp_path / "whole.gds", cases.matched_pair())
+    check_refused(cases.write_truncated(tmp_path / "cut.gds", whole), capsys, "unreadable GDS")
+
+
+def test_no_devices(tmp_path, capsys):
+    check_refused(cases.write_no_devices(tmp_path / "empty.gds"), capsys, "no MOS gates")
+
+
+def test_only_dummies(tmp_path, capsys):
+    check_refused(cases.write(tmp_path / "dummies.gds", cases.dummies_only()), capsys, "every gate is a dummy")
+
+
+def test_one_group(tmp_path, capsys):
+    check_refused(cases.write(tmp_path / "one.gds", cases.one_device()), capsys, "only one matched n device")
+
+
+def test_two_top_cells(tmp_path, capsys):
+    check_refused(cases.write_two_tops(tmp_path / "two.gds"), capsys, "expected one top cell, found 2")
+
+
+def test_gate_without_implant(tmp_path, capsys):
+    check_refused(cases.write_no_implant(tmp_path / "bare.gds"), capsys, "neither of nsdm and psdm")
+
+
+def test_unlabelled_matched_terminal(tmp_path, capsys):
+    path = cases.write(tmp_path / "pair.gds", cases.matched_pair(), unlabelled=("DB",))
+    check_refused(path, capsys, "unlabelled net")
+
+
+def test_unlabelled_source(tmp_path, capsys):
+    path = cases.write(tmp_path / "pair.gds", cases.matched_pair(), unlabelled=("S",))
+    check_refused(path, capsys, "unlabelled net")
+
+
+def test_error_among_passes_fails_the_run(tmp_path, capsys):
+    good = cases.write(tmp_path / "pair.gds", cases.matched_pair())
+    assert centroid.main([str(good), str(tmp_path / "absent.gds"), str(good)]) == 2
+
+
+def test_json_report(tmp_path):
+    good = cases.write(tmp_path / "pair.gds", cases.matched_pair(shift_x=6))
+    out = tmp_path / "report.json"
+    assert centroid.main([str(good), str(tmp_path / "absent.gds"), "--json", str(out)]) == 2
+    cells = json.loads(out.read_text())["cells"]
+    assert [cell["status"] for cell in cells] == ["fail", "error"]
+    assert cells[0]["worst"]["distance_nm"] == pytest.approx(6.0, abs=1e-9)
+    assert "no such file" in cells[1]["error"]
+
+
+def test_module_entry(tmp_path):
+    good = cases.write(tmp_path / "pair.gds", cases.matched_pair())
+    command = [sys.executable, "-m", "barnacle.centroid"]
+    run = subprocess.run(command + [str(good)], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    run = subprocess.run(command + [str(tmp_path / "absent.gds")], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 2
+    assert "no such file" in run.stdout
+
+
+# real cell against a hand calculation
+def test_mirror_against_hand_numbers(tmp_path):
+    # Finger pitch is L + 0.29 um = 0.79 um. Fingers read (dummy, OUT1, OUT1, IN, IN, OUT1, OUT1, dummy)
+    # and gate i is centred at x = (i + 0.5) * 0.79 um, so IN sits at (3.5 + 4.5) / 2 * 0.79 um and
+    # OUT1 at (1.5 + 2.5 + 5.5 + 6.5) / 4 * 0.79 um, both 4 * 0.79 = 3.16 um. Diffusion runs from
+    # y = 0 to W = 1 um, so both centroids are at y = 0.5 um.
+    name = "mirror_n_1x2_w1_l0p5_f2"
+    path = gds.write(primitives.from_name(name).design, tmp_path / f"{name}.gds")
+    result = centroid.check(path)
+    groups = groups_by_nets(result)
+    assert set(groups) == {("IN", "VSS"), ("OUT1", "VSS")}
+    assert groups[("IN", "VSS")].gates == 2
+    assert groups[("OUT1", "VSS")].gates == 4
+    for nets in groups:
+        x, y = centroid_um(result, nets)
+        assert x == pytest.approx(3.16, abs=1e-4)
+        assert y == pytest.approx(0.5, abs=1e-4)
+    assert result.passed
+
+
+# every signed-off primitive
+@pytest.mark.parametrize("name", SIGNOFF_CELLS)
+def test_signoff_cell_passes(tmp_path, name):
+    cell = build.build(name, tmp_path)
+    result = centroid.check(tmp_path / "gds" / f"{name}.gds")
+    assert result.cell == name
+    assert result.passed, f"worst {result.worst[0].name} to {result.worst[1].name}: {result.worst[2]:.3f} nm"
+    assert len(result.groups) == len(cell.centroids)
+    for drain, (x, y) in cell.centroids.items():
+        nets = next(group.nets for group in result.groups if drain in group.nets)
+        assert centroid_um(result, nets) == pytest.approx((x, y), abs=1e-3)
