@@ -10,9 +10,9 @@ from barnacle.tech import gds_layer
 DBU_UM = 0.001  # 1 nm database unit
 
 
-def _rect_box(rect, origin=(0, 0), transform="R0"):
-    xy = np.sort(np.asarray(rect.xy), axis=0)
-    xy = xy + np.array([[-rect.hextension, -rect.vextension], [rect.hextension, rect.vextension]])
+def _box(xy, origin, transform, hextension=0, vextension=0):
+    xy = np.sort(np.asarray(xy), axis=0)
+    xy = xy + np.array([[-hextension, -vextension], [hextension, vextension]])
     xy = np.asarray(origin) + np.dot(xy, tf.Mt(transform).T)
     x0, x1 = sorted(int(v) for v in xy[:, 0])
     y0, y1 = sorted(int(v) for v in xy[:, 1])
@@ -27,9 +27,10 @@ def flatten(design):
 
 def _flatten(obj, origin, transform):
     if isinstance(obj, laygo2.object.physical.Pin):
-        yield obj.layer[0], "pin", _rect_box_pin(obj, origin, transform), obj.netname
+        yield obj.layer[0], "pin", _box(obj.xy, origin, transform), obj.netname
     elif isinstance(obj, laygo2.object.physical.Rect):
-        yield obj.layer[0], obj.layer[1], _rect_box(obj, origin, transform), None
+        box = _box(obj.xy, origin, transform, obj.hextension, obj.vextension)
+        yield obj.layer[0], obj.layer[1], box, None
     elif isinstance(obj, laygo2.object.physical.VirtualInstance):
         inner_origin = np.asarray(origin) + np.dot(np.asarray(obj.xy), tf.Mt(transform).T)
         inner_transform = tf.combine(obj.transform, transform)
@@ -42,20 +43,13 @@ def _flatten(obj, origin, transform):
         raise TypeError(f"cannot write {type(obj).__name__} to GDS")
 
 
-def _rect_box_pin(pin, origin, transform):
-    xy = np.sort(np.asarray(pin.xy), axis=0)
-    xy = np.asarray(origin) + np.dot(xy, tf.Mt(transform).T)
-    x0, x1 = sorted(int(v) for v in xy[:, 0])
-    y0, y1 = sorted(int(v) for v in xy[:, 1])
-    return kdb.Box(x0, y0, x1, y1)
-
-
 def to_layout(design, cellname=None):
     """Return a klayout.db Layout holding the design as one flat cell."""
     layout = kdb.Layout()
     layout.dbu = DBU_UM
     cell = layout.create_cell(cellname or design.cellname)
     indexes = {}
+    labels = set()
 
     def layer_index(name, purpose):
         key = gds_layer(name, purpose)
@@ -70,16 +64,15 @@ def to_layout(design, cellname=None):
         if netname is not None:
             text = kdb.Text(netname, kdb.Trans(box.center().x, box.center().y))
             cell.shapes(layer_index(name, "label")).insert(text)
-    for index in indexes.values():
-        region = kdb.Region(cell.shapes(index))
-        if index not in _text_layers(layout, indexes):
-            cell.shapes(index).clear()
-            cell.shapes(index).insert(region.merged())
+            labels.add(gds_layer(name, "label"))
+    # merge drawn shapes; label layers hold texts only
+    for key, index in indexes.items():
+        if key in labels:
+            continue
+        region = kdb.Region(cell.shapes(index)).merged()
+        cell.shapes(index).clear()
+        cell.shapes(index).insert(region)
     return layout
-
-
-def _text_layers(layout, indexes):
-    return {index for key, index in indexes.items() if key[1] == 5}
 
 
 def write(design, path, cellname=None):

@@ -11,6 +11,7 @@ body net.
 from dataclasses import dataclass
 
 from laygo2.object.database import Design
+from laygo2.object.physical import Pin
 
 from barnacle import templates
 from barnacle.tech import DEVICES, GRIDS, RULES, placement_grid, routing_grid, snap, snap_up
@@ -75,7 +76,7 @@ def _vertical_plan(polarity, w):
 
 
 def build_row(cellname, polarity, w, l, fingers, strips, rail, tracks, model):
-    """Draw the row; return the laygo2 Design, its devices and the port boxes."""
+    """Draw the row; return the laygo2 Design and one Device a finger."""
     if len(strips) != len(fingers) + 1:
         raise ValueError("a row needs one more strip than fingers")
     licon = R["licon_size"]
@@ -117,19 +118,15 @@ def build_row(cellname, polarity, w, l, fingers, strips, rail, tracks, model):
     design = Design(name=cellname, libname="barnacle")
     place = placement_grid("mos", pitch // 2)
 
-    def column(half_pitches):
-        # strips on even columns, gates on odd ones
-        return [half_pitches, 0]
-
-    # strips and fingers
+    # strips on even columns, gates on odd ones
     for index in range(count + 1):
         inst = templates.SD_STRIP.generate(name=f"S{index}", params={
             "w": w, "strip": strip, "licon_y": plan["licon_y"], "li_y": plan["li_y"],
             "mcon_y": plan["mcon_y"], "met1_y": plan["met1_y"], "met1_width": GRIDS["strip_met1_width"]})
-        design.place(inst, place, column(2 * index))
+        design.place(inst, place, [2 * index, 0])
     for index, finger in enumerate(fingers):
         params = {"w": w, "l": l, "pitch": pitch, "poly_y": poly_span[finger.row], "contact_y": contact_y[finger.row]}
-        design.place(templates.FINGER.generate(name=f"G{index}", params=params), place, column(2 * index + 1))
+        design.place(templates.FINGER.generate(name=f"G{index}", params=params), place, [2 * index + 1, 0])
 
     # row-level layers: implant, lvtn, npc, gate li
     x_first = -strip // 2
@@ -168,11 +165,11 @@ def build_row(cellname, polarity, w, l, fingers, strips, rail, tracks, model):
     # dummy gates: li pad from the poly contact down into the bottom tap
     for index, finger in enumerate(fingers):
         if finger.row == "D":
+            if finger.gate != rail:
+                raise ValueError("dummy gates are tied to the body rail")
             x = gate_x[index]
             design.append(templates.rect("li1", x - licon // 2 - li_end, bottom_tap - R["li_width"],
                                          x + licon // 2 + li_end, row_d_top))
-            if finger.gate != rail:
-                raise ValueError("dummy gates are tied to the body rail")
 
     # body tap ring, rails in met1
     tap_top = (left - tap_height, top_tap, right + tap_height, top_tap + tap_height)
@@ -216,14 +213,10 @@ def build_row(cellname, polarity, w, l, fingers, strips, rail, tracks, model):
         design.route(grid=route, mn=[[-1, index_of[y]], [count + 1, index_of[y]]])
 
     # ports: each track, and the rail on the top tap
-    ports = {}
     for net, y in track_y.items():
-        pin = design.pin(name=net, grid=route, mn=[[-1, index_of[y]], [count + 1, index_of[y]]], netname=net)
-        ports[net] = pin
-    ports[rail] = design.pin(name=rail, grid=route, mn=[[-1, index_of[rail_y]], [count + 1, index_of[rail_y]]],
-                             netname=rail)
-    ports[rail].layer = ["met1", "pin"]
-    ports[rail].xy = [[tap_top[0], tap_top[1]], [tap_top[2], tap_top[3]]]
+        design.pin(name=net, grid=route, mn=[[-1, index_of[y]], [count + 1, index_of[y]]], netname=net)
+    design.append(Pin(xy=[[tap_top[0], tap_top[1]], [tap_top[2], tap_top[3]]], layer=["met1", "pin"],
+                      netname=rail, name=rail))
     design.append(templates.rect("boundary", tap_bottom[0], tap_bottom[1], tap_top[2], tap_top[3]))
 
     devices = []
