@@ -89,3 +89,43 @@ nets, leaves out dummies (both terminals on one net), groups the rest into
 devices by their terminal nets, and requires the gate-area centroids of all
 devices of one polarity to lie within one 5 nm grid step of each other.
 `make centroid` runs it on every swept cell.
+
+## Results
+
+From `.ci/run` on a clean clone, 2026-12-24 (signoff 1.6c, extracted netlists
+with wiring capacitance, six corners). Every cell passed drc (KLayout deck and
+Magic's full rules), lvs and pex, and the centroid check found every worst
+distance at 0.000 nm.
+
+| cell | area (um^2) | wiring (fF) |
+|---|---|---|
+| mirror_n_1x1_w0p42_l0p35_f4 | 33.1 | 5.6 |
+| mirror_n_1x2_w1_l0p5_f2 | 39.3 | 5.8 |
+| mirror_n_1x1x1x1_w2p5_l1_f4 | 180.4 | 27.6 |
+| mirror_p_1x1_w0p42_l0p35_f4 | 35.3 | 11.6 |
+| mirror_p_1x2_w2_l1_f2 | 78.1 | 19.9 |
+| mirror_p_1x1x1x1_w5_l2_f4 | 441.3 | 103.3 |
+| pair_n_w0p42_l0p35_f4 | 48.8 | 11.0 |
+| pair_n_w2_l0p5_f4 | 75.7 | 15.4 |
+| pair_n_w4_l1_f8 | 243.9 | 40.7 |
+| pair_p_w0p42_l0p35_f4 | 51.3 | 19.4 |
+| pair_p_w4_l1_f8 | 249.6 | 78.3 |
+
+| row | limit | worst over every cell and corner |
+|---|---|---|
+| mirror_ratio | 1 % | 9.4e-10 % |
+| pair_offset | 0.5 mV | 5.3e-9 mV |
+
+Both figures are at the simulator's resolution. The matched devices are drawn
+identically and extracted with identical areas and perimeters, so the rows hold
+the layout to its symmetry. Random mismatch is not part of either row and was
+not simulated here.
+
+The same benches were run once outside CI at two crossings with
+`signoff sim --at temp=...`: ss 1.08 V at -40 C (pair, worst 4.4e-11 mV) and
+ff 1.08 V at 85 C (mirror, worst 2.5e-10 %). Both rows hold there.
+
+Note that the n pair's tail sits at 0.13 V at ss 1.08 V with the bench's 0.7 V
+input common mode, so a pair used at that input level has little headroom for a
+real tail source. The conveyor lifts its pair inputs by about 0.2 V with the
+native followers for this reason.
