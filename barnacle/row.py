@@ -14,7 +14,7 @@ from laygo2.object.database import Design
 from laygo2.object.physical import Pin
 
 from barnacle import templates
-from barnacle.tech import DEVICES, GRIDS, RULES, placement_grid, routing_grid, snap, snap_up
+from barnacle.tech import GRIDS, RULES, placement_grid, routing_grid, snap_up
 
 R = RULES
 

@@ -15,7 +15,15 @@ LAYERS = {name: {purpose: tuple(pair) for purpose, pair in purposes.items()}
 RULES = {name: entry["value"] for name, entry in _DATA["rules"].items()}
 RULE_NAMES = {name: entry["rule"] for name, entry in _DATA["rules"].items()}
 DEVICES = _DATA["devices"]
-GRIDS = _DATA["grids"]
+GRIDS = dict(_DATA["grids"])
+
+# source/drain strip: a licon column between two licon-to-gate spaces
+GRIDS["sd_strip"] = RULES["licon_size"] + 2 * max(RULES["diff_enclose_licon_end"], RULES["licon_space_gate"])
+# vertical met1 and horizontal met2 tracks are one via1 pad wide
+GRIDS["strip_met1_width"] = RULES["via_size"] + 2 * RULES["met1_enclose_via"]
+GRIDS["track_width"] = RULES["via_size"] + 2 * RULES["met2_enclose_via"]
+if GRIDS["track_pitch"] < GRIDS["track_width"] + RULES["met2_space"]:
+    raise ValueError("track_pitch leaves less than met2.2 between tracks")
 
 
 def snap_up(value):
@@ -29,12 +37,6 @@ def snap(value):
 
 def gds_layer(name, purpose="drawing"):
     return LAYERS[name][purpose]
-
-
-def device(name):
-    if name not in DEVICES:
-        raise KeyError(name)
-    return DEVICES[name]
 
 
 def placement_grid(name, xpitch, ypitch=GRID):
