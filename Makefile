@@ -16,11 +16,11 @@ $(VENV)/stamp: requirements.txt
 
 views: $(VENV)/stamp
 	$(PY) -m barnacle.build signoff/primitives.toml --out build
-	$(PY) benches/generate.py signoff/primitives.toml build/benches
+	$(PY) benches/primitives/generate.py signoff/primitives.toml build/benches/primitives
 
 # every swept mirror and pair is a common-centroid cell
 centroid: views
-	$(PY) -m barnacle.centroid --json build/centroid.json \
+	$(PY) -m barnacle.checks.centroid --json build/centroid.json \
 	  $$($(PY) -m barnacle.build signoff/primitives.toml --list | sed 's|.*|build/gds/&.gds|')
 
 unit: $(VENV)/stamp

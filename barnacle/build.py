@@ -10,7 +10,8 @@ import time
 import tomllib
 from pathlib import Path
 
-from barnacle import gds, primitives
+from barnacle import primitives
+from barnacle.layout import gds
 
 
 def cells_of(config):

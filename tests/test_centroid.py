@@ -5,7 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from barnacle import build, centroid, gds, primitives
+from barnacle import build, primitives
+from barnacle.checks import centroid
+from barnacle.layout import gds
 from barnacle.tech import GRID
 from cases import centroid_cases as cases
 
@@ -167,7 +169,7 @@ def test_json_report(tmp_path):
 
 def test_module_entry(tmp_path):
     good = cases.write(tmp_path / "pair.gds", cases.matched_pair())
-    command = [sys.executable, "-m", "barnacle.centroid"]
+    command = [sys.executable, "-m", "barnacle.checks.centroid"]
     run = subprocess.run(command + [str(good)], cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
     run = subprocess.run(command + [str(tmp_path / "absent.gds")], cwd=ROOT, capture_output=True, text=True)

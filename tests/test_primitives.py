@@ -1,6 +1,9 @@
 import pytest
 
-from barnacle import build, gds, matching, primitives
+from barnacle import build, primitives
+from barnacle.layout import gds, matching
+from barnacle.primitives.mirror import mirror, name as mirror_name
+from barnacle.primitives.pair import name as pair_name, pair
 from barnacle.primitives import ParameterError
 
 
@@ -41,21 +44,21 @@ def test_cli_fails_on_bad_input(tmp_path, capsys):
 
 @pytest.mark.parametrize("kind", ["n", "p"])
 def test_just_inside_the_limits(kind):
-    primitives.mirror(kind, 0.42, 0.35, [1, 1], 4)
-    primitives.pair(kind, 0.42, 0.35, 4)
+    mirror(kind, 0.42, 0.35, [1, 1], 4)
+    pair(kind, 0.42, 0.35, 4)
 
 
 def test_bad_python_arguments():
     with pytest.raises(ParameterError, match="^ratios:"):
-        primitives.mirror("n", 1, 0.5, [1], 4)
+        mirror("n", 1, 0.5, [1], 4)
     with pytest.raises(ParameterError, match="^ratios:"):
-        primitives.mirror("n", 1, 0.5, "1:1", 4)
+        mirror("n", 1, 0.5, "1:1", 4)
     with pytest.raises(ParameterError, match="^ratios:"):
-        primitives.mirror("n", 1, 0.5, [1, 0], 4)
+        mirror("n", 1, 0.5, [1, 0], 4)
     with pytest.raises(ParameterError, match="^fingers:"):
-        primitives.mirror("n", 1, 0.5, [1, 1], 4.0)
+        mirror("n", 1, 0.5, [1, 1], 4.0)
     with pytest.raises(ParameterError, match="^w:"):
-        primitives.pair("n", "wide", 0.5, 4)
+        pair("n", "wide", 0.5, 4)
 
 
 # schematic and layout views agree
@@ -77,7 +80,7 @@ def test_spice_lists_every_finger(name, fingers):
 
 
 def test_mirror_outputs_carry_their_ratio():
-    cell = primitives.mirror("n", 1, 0.5, [1, 2, 4], 2, dummies=2)
+    cell = mirror("n", 1, 0.5, [1, 2, 4], 2, dummies=2)
     drains = {}
     for device in cell.devices:
         if device.group:
@@ -112,8 +115,8 @@ def test_gds_has_labels_on_metal(tmp_path):
 
 
 def test_names_round_trip():
-    assert primitives.mirror_name("n", 0.42, 0.35, [1, 1, 1, 1], 4) == "mirror_n_1x1x1x1_w0p42_l0p35_f4"
-    assert primitives.pair_name("p", 4, 1, 8, 2) == "pair_p_w4_l1_f8_d2"
+    assert mirror_name("n", 0.42, 0.35, [1, 1, 1, 1], 4) == "mirror_n_1x1x1x1_w0p42_l0p35_f4"
+    assert pair_name("p", 4, 1, 8, 2) == "pair_p_w4_l1_f8_d2"
     assert primitives.parse_name("pair_p_w4_l1_f8_d2") == (
         "pair", {"kind": "p", "w": 4.0, "l": 1.0, "fingers": 8, "dummies": 2})
 

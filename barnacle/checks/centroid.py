@@ -1,6 +1,6 @@
 """Common-centroid check of matched MOS devices, read from the cell's own GDS.
 
-    python -m barnacle.centroid GDS [GDS ...] [--tolerance-nm N] [--json OUT]
+    python -m barnacle.checks.centroid GDS [GDS ...] [--tolerance-nm N] [--json OUT]
 
 Every gate (poly over diff) is assigned to a matched device by its polarity
 and the unordered pair of nets on its two diffusion terminals. Gates whose

@@ -13,7 +13,8 @@ from dataclasses import dataclass
 from laygo2.object.database import Design
 from laygo2.object.physical import Pin
 
-from barnacle import templates
+from barnacle.layout import templates
+from barnacle.layout.ring import nwell_around, tap_ring
 from barnacle.tech import GRIDS, RULES, placement_grid, routing_grid, snap_up
 
 R = RULES
@@ -39,6 +40,10 @@ class Device:
     x_nm: float
     y_nm: float
     group: str  # matched device the finger belongs to, empty for a dummy
+
+    def spice(self):
+        return (f"X{self.name} {self.drain} {self.gate} {self.source} {self.body} {self.model} "
+                f"w={self.w_nm / 1000:g} l={self.l_nm / 1000:g}")
 
 
 def snap_down(value):
@@ -172,17 +177,9 @@ def build_row(cellname, polarity, w, l, fingers, strips, rail, tracks, model):
                                          x + licon // 2 + li_end, row_d_top))
 
     # body tap ring, rails in met1
-    tap_top = (left - tap_height, top_tap, right + tap_height, top_tap + tap_height)
-    tap_bottom = (left - tap_height, bottom_tap - tap_height, right + tap_height, bottom_tap)
-    # the side columns stop at the top and bottom bars so that their contacts keep clear of the corners
-    tap_left = (left - tap_height, bottom_tap, left, top_tap)
-    tap_right = (right, bottom_tap, right + tap_height, top_tap)
-    for box in (tap_top, tap_bottom, tap_left, tap_right):
-        design.append(templates.TAP.generate(params={"box": box, "implant": tap_implant}))
+    outer = tap_ring(design, (left, bottom_tap, right, top_tap), tap_implant, tap_height)
     if polarity == "p":
-        grow = R["nwell_enclose_ntap"]
-        design.append(templates.rect("nwell", tap_bottom[0] - grow, tap_bottom[1] - grow,
-                                     tap_top[2] + grow, tap_top[3] + grow))
+        design.append(nwell_around(outer))
 
     # met1 up from every strip, met2 tracks across
     mcon_mid = (plan["mcon_y"][0] + plan["mcon_y"][-1] + R["mcon_size"]) // 2
@@ -215,9 +212,8 @@ def build_row(cellname, polarity, w, l, fingers, strips, rail, tracks, model):
     # ports: each track, and the rail on the top tap
     for net, y in track_y.items():
         design.pin(name=net, grid=route, mn=[[-1, index_of[y]], [count + 1, index_of[y]]], netname=net)
-    design.append(Pin(xy=[[tap_top[0], tap_top[1]], [tap_top[2], tap_top[3]]], layer=["met1", "pin"],
-                      netname=rail, name=rail))
-    design.append(templates.rect("boundary", tap_bottom[0], tap_bottom[1], tap_top[2], tap_top[3]))
+    design.append(Pin(xy=[[outer[0], top_tap], [outer[2], outer[3]]], layer=["met1", "pin"], netname=rail, name=rail))
+    design.append(templates.rect("boundary", *outer))
 
     devices = []
     for index, finger in enumerate(fingers):

@@ -1,0 +1,41 @@
+"""Rows of lvt fingers in common-centroid slot order, shared by the mirror and the pair."""
+
+from barnacle.primitives.base import ParameterError, mos_size
+
+DEVICE_OF_TYPE = {"n": "nfet_01v8_lvt", "p": "pfet_01v8_lvt"}
+RAIL_OF_TYPE = {"n": "VSS", "p": "VDD"}
+
+
+def size(kind, w, l):
+    if kind not in DEVICE_OF_TYPE:
+        raise ParameterError("type", f"unknown device type {kind!r}; expected 'n' or 'p'")
+    return mos_size(DEVICE_OF_TYPE[kind], w, l)
+
+
+def slot_fingers(kind, fingers_per_slot, order, dummies, gate_row, gate_net, drain_net, source_net):
+    """Fingers and strips of a row: dummies, the slots in order, dummies."""
+    from barnacle.layout.row import Finger
+
+    rail = RAIL_OF_TYPE[kind]
+    fingers = [Finger(gate=rail, row="D") for _ in range(dummies)]
+    strips = [source_net] * (dummies + 1)
+    for slot in order:
+        for position in range(fingers_per_slot):
+            fingers.append(Finger(gate=gate_net[slot], row=gate_row[slot], device=str(slot)))
+            strips.append(drain_net[slot] if position % 2 == 0 else source_net)
+    fingers += [Finger(gate=rail, row="D") for _ in range(dummies)]
+    strips += [source_net] * dummies
+    return fingers, strips
+
+
+def centroids(devices, names):
+    """Gate-area centroid of each matched device, in um."""
+    sums = {}
+    for device in devices:
+        if device.group:
+            entry = sums.setdefault(names[int(device.group)], [0.0, 0.0, 0.0])
+            area = device.w_nm * device.l_nm
+            entry[0] += area * device.x_nm
+            entry[1] += area * device.y_nm
+            entry[2] += area
+    return {name: (x / area / 1000, y / area / 1000) for name, (x, y, area) in sums.items()}

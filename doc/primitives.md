@@ -83,7 +83,7 @@ The decks are typed out by benches/generate.py from the sweep.
 
 ## Centroid check
 
-`python -m barnacle.centroid CELL.gds ...` reads the GDS alone. It finds every
+`python -m barnacle.checks.centroid CELL.gds ...` reads the GDS alone. It finds every
 gate (poly over diffusion), traces its two diffusion terminals to their labelled
 nets, leaves out dummies (both terminals on one net), groups the rest into
 devices by their terminal nets, and requires the gate-area centroids of all
