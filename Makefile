@@ -4,7 +4,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all views centroid unit signoff pending test clean
+.PHONY: all views centroid rings unit signoff pending test clean
 
 all: views signoff
 
@@ -18,10 +18,14 @@ views: $(VENV)/stamp
 	$(PY) -m barnacle.build signoff/primitives.toml --out build
 	$(PY) benches/primitives/generate.py signoff/primitives.toml build/benches/primitives
 
-# every swept mirror and pair is a common-centroid cell
+# cells drawn in common centroid, and cells drawn with tap rings
 centroid: views
 	$(PY) -m barnacle.checks.centroid --json build/centroid.json \
-	  $$($(PY) -m barnacle.build signoff/primitives.toml --list | sed 's|.*|build/gds/&.gds|')
+	  $$($(PY) -m barnacle.build signoff/primitives.toml --list --drawn-with common-centroid | sed 's|.*|build/gds/&.gds|')
+
+rings: views
+	$(PY) -m barnacle.checks.rings --json build/rings.json \
+	  $$($(PY) -m barnacle.build signoff/primitives.toml --list --drawn-with rings | sed 's|.*|build/gds/&.gds|')
 
 unit: $(VENV)/stamp
 	$(PY) -m pytest -q -p no:cacheprovider tests
@@ -36,7 +40,7 @@ pending:
 # every part runs, timed, even after one fails; the exit status tells
 test: $(VENV)/stamp
 	@status=0; \
-	for target in unit centroid; do \
+	for target in unit centroid rings; do \
 	  start=$$(date +%s); $(MAKE) --no-print-directory $$target || status=1; \
 	  echo "--- make $$target: $$(( $$(date +%s) - start )) s"; \
 	done; \

@@ -34,15 +34,23 @@ def build(name, out):
     return cell
 
 
+def _drawn_with(cell, feature):
+    return cell.common_centroid if feature == "common-centroid" else cell.rings > 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("config")
     parser.add_argument("--out", default="build")
     parser.add_argument("--cell", action="append", help="build only these cells")
     parser.add_argument("--list", action="store_true", help="print the swept cells and build nothing")
+    parser.add_argument("--drawn-with", choices=["common-centroid", "rings"],
+                        help="with --list, only the cells whose generator draws these")
     args = parser.parse_args(argv)
     names = args.cell or cells_of(args.config)
     if args.list:
+        if args.drawn_with:
+            names = [name for name in names if _drawn_with(primitives.from_name(name), args.drawn_with)]
         print("\n".join(names))
         return 0
     out = Path(args.out)

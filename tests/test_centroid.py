@@ -9,6 +9,7 @@ from barnacle import build, primitives
 from barnacle.checks import centroid
 from barnacle.layout import gds
 from barnacle.tech import GRID
+from cases import damaged
 from cases import centroid_cases as cases
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -29,7 +30,7 @@ def test_matched_pair_passes(tmp_path):
     assert result.passed
     assert result.worst[2] == 0
     assert [group.nets for group in result.groups] == [("DA", "S"), ("DB", "S")]
-    assert [group.gates for group in result.groups] == [2, 2]
+    assert [group.devices for group in result.groups] == [2, 2]
 
 
 def test_device_6nm_off_fails(tmp_path):
@@ -86,7 +87,7 @@ def test_worst_across_polarities(tmp_path, shift_n, shift_p, worst_pair, distanc
 
 def test_polarities_are_compared_apart(tmp_path):
     result = centroid.check(cases.write(tmp_path / "both.gds", cases.two_polarities(0, 0)))
-    assert [group.polarity for group in result.groups] == ["n", "n", "p", "p"]
+    assert [group.kind for group in result.groups] == ["n", "n", "p", "p"]
     assert result.passed
 
 
@@ -114,20 +115,20 @@ def test_missing_gds(tmp_path, capsys):
 
 
 def test_garbled_gds(tmp_path, capsys):
-    check_refused(cases.write_garbled(tmp_path / "garbled.gds"), capsys, "unreadable GDS")
+    check_refused(damaged.write_garbled(tmp_path / "garbled.gds"), capsys, "unreadable GDS")
 
 
 def test_truncated_gds(tmp_path, capsys):
     whole = cases.write(tmp_path / "whole.gds", cases.matched_pair())
-    check_refused(cases.write_truncated(tmp_path / "cut.gds", whole), capsys, "unreadable GDS")
+    check_refused(damaged.write_truncated(tmp_path / "cut.gds", whole), capsys, "unreadable GDS")
 
 
 def test_no_devices(tmp_path, capsys):
-    check_refused(cases.write_no_devices(tmp_path / "empty.gds"), capsys, "no MOS gates")
+    check_refused(cases.write_no_devices(tmp_path / "empty.gds"), capsys, "no devices")
 
 
 def test_only_dummies(tmp_path, capsys):
-    check_refused(cases.write(tmp_path / "dummies.gds", cases.dummies_only()), capsys, "every gate is a dummy")
+    check_refused(cases.write(tmp_path / "dummies.gds", cases.dummies_only()), capsys, "every device is a dummy")
 
 
 def test_one_group(tmp_path, capsys):
@@ -188,8 +189,8 @@ def test_mirror_against_hand_numbers(tmp_path):
     result = centroid.check(path)
     groups = groups_by_nets(result)
     assert set(groups) == {("IN", "VSS"), ("OUT1", "VSS")}
-    assert groups[("IN", "VSS")].gates == 2
-    assert groups[("OUT1", "VSS")].gates == 4
+    assert groups[("IN", "VSS")].devices == 2
+    assert groups[("OUT1", "VSS")].devices == 4
     for nets in groups:
         x, y = centroid_um(result, nets)
         assert x == pytest.approx(3.16, abs=1e-4)
@@ -197,14 +198,82 @@ def test_mirror_against_hand_numbers(tmp_path):
     assert result.passed
 
 
-# every signed-off primitive
+# every swept primitive drawn in common centroid
 @pytest.mark.parametrize("name", SIGNOFF_CELLS)
-def test_signoff_cell_passes(tmp_path, name):
+def test_signoff_cell(tmp_path, name):
     cell = build.build(name, tmp_path)
+    if not cell.common_centroid:
+        return
     result = centroid.check(tmp_path / "gds" / f"{name}.gds")
     assert result.cell == name
     assert result.passed, f"worst {result.worst[0].name} to {result.worst[1].name}: {result.worst[2]:.3f} nm"
     assert len(result.groups) == len(cell.centroids)
-    for drain, (x, y) in cell.centroids.items():
-        nets = next(group.nets for group in result.groups if drain in group.nets)
-        assert centroid_um(result, nets) == pytest.approx((x, y), abs=1e-3)
+    found = sorted(result.centroid_um(group) for group in result.groups)
+    drawn = sorted(cell.centroids.values())
+    for (x, y), expected in zip(found, drawn):
+        assert (x, y) == pytest.approx(expected, abs=1e-3)
+
+
+# resistor bars
+def test_resistor_pair_in_series_passes(tmp_path):
+    path = cases.write_bars(tmp_path / "res.gds", cases.resistor_pair(), cases.RESISTOR_LABELS)
+    result = centroid.check(path)
+    assert [group.name for group in result.groups] == ["res {N1, P1}", "res {N2, P2}"]
+    assert [group.devices for group in result.groups] == [2, 2]
+    # bars at 4, 8, 12 and 16 um: R1 from (4 + 16) / 2 and R2 from (8 + 12) / 2, both 10 um;
+    # each bar's body is 1 x 4 um from y = 0, so both sit at y = 2 um
+    for group in result.groups:
+        assert result.centroid_um(group) == pytest.approx((10.0, 2.0), abs=1e-9)
+        assert float(group.area * result.dbu_nm ** 2 / 10**6) == pytest.approx(8.0, abs=1e-9)
+    assert result.passed
+
+
+def test_resistor_bar_6nm_off_fails(tmp_path):
+    path = cases.write_bars(tmp_path / "res.gds", cases.resistor_pair(shift_x=6), cases.RESISTOR_LABELS)
+    result = centroid.check(path)
+    assert result.worst[2] == pytest.approx(6.0, abs=1e-9)
+    assert not result.passed
+
+
+def test_resistor_with_an_open_end_is_refused(tmp_path, capsys):
+    bars = cases.resistor_pair()
+    bars[1] = cases.Bar(bars[1].x, "P1", "OPEN")
+    path = cases.write_bars(tmp_path / "res.gds", bars, cases.RESISTOR_LABELS)
+    check_refused(path, capsys, "unconnected end")
+
+
+# MiM plates
+def test_mim_checkerboard_passes(tmp_path):
+    result = centroid.check(cases.write_plates(tmp_path / "mim.gds", cases.mim_checkerboard()))
+    assert [group.name for group in result.groups] == ["mim {B1, T1}", "mim {B2, T2}"]
+    for group in result.groups:
+        assert result.centroid_um(group) == pytest.approx((6.5, 6.5), abs=1e-9)
+    assert result.passed
+
+
+def test_mim_unit_6nm_off_fails(tmp_path):
+    result = centroid.check(cases.write_plates(tmp_path / "mim.gds", cases.mim_checkerboard(shift_y=12)))
+    assert result.worst[2] == pytest.approx(6.0, abs=1e-9)
+    assert not result.passed
+
+
+# the worst pair over kinds, in both orders
+@pytest.mark.parametrize("resistor_shift, plate_shift, worst", [
+    (40, 20, "res {N1, P1}"),
+    (10, 60, "mim {B1, T1}"),
+])
+def test_worst_across_kinds(tmp_path, resistor_shift, plate_shift, worst):
+    import klayout.db as kdb
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("BOTH")
+    cases.draw_bars(layout, cell, cases.resistor_pair(shift_x=resistor_shift), cases.RESISTOR_LABELS)
+    cases.draw_plates(layout, cell, cases.mim_checkerboard(shift_y=plate_shift, y=-40000))
+    path = tmp_path / "both.gds"
+    layout.write(str(path))
+    result = centroid.check(path)
+    assert [group.kind for group in result.groups] == ["mim", "mim", "res", "res"]
+    assert result.worst[0].name == worst
+    # the resistor shift moves two bars of R2, so R2's centroid moves by all of it; a plate shift moves
+    # one of C2's two units, so C2's centroid moves by half
+    assert result.worst[2] == pytest.approx(max(resistor_shift, plate_shift / 2), abs=1e-9)

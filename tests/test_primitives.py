@@ -5,6 +5,7 @@ from barnacle.layout import gds, matching
 from barnacle.primitives.mirror import mirror, name as mirror_name
 from barnacle.primitives.pair import name as pair_name, pair
 from barnacle.primitives import ParameterError
+from helpers import assert_refused
 
 
 # bad input: the error names the parameter and nothing is written
@@ -29,11 +30,7 @@ from barnacle.primitives import ParameterError
     ("resistor_w1", "name"),
 ])
 def test_bad_input_names_parameter_and_writes_nothing(tmp_path, name, parameter):
-    with pytest.raises(ParameterError) as error:
-        build.build(name, tmp_path)
-    assert error.value.parameter == parameter
-    assert str(error.value).startswith(parameter + ":")
-    assert list(tmp_path.iterdir()) == []
+    assert_refused(name, parameter, tmp_path)
 
 
 def test_cli_fails_on_bad_input(tmp_path, capsys):

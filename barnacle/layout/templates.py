@@ -145,8 +145,100 @@ def _mcon(params):
     return shapes, [[-side, -end], [side, end]]
 
 
+# res_xhigh_po bar: body under the resistor id, slotted terminal at each end with li, mcons and a met1 pad
+def _res_bar(params):
+    w = params["w"]
+    length = params["l"]
+    slots = params["slots"]
+    half = w // 2
+    head = R["res_slot_length"] + R["poly_enclose_licon_end"]
+    shapes = [rect("poly", -half, -head, half, length + head), rect("polyres", -half, 0, half, length)]
+
+    slot = R["res_slot_width"]
+    pitch = slot + R["res_slot_space"]
+    span = slots * slot + (slots - 1) * R["res_slot_space"]
+    if half - span // 2 < R["poly_enclose_licon_end"]:
+        raise ValueError(f"{slots} licon slots don't fit a {w} nm bar")
+    slot_x = [-span // 2 + index * pitch for index in range(slots)]
+
+    # the li overlaps the body by li.5, which is where Magic's terminal ends too
+    overlap = R["li_enclose_licon_end"]
+    ends = ((length, length + R["res_slot_length"], length - overlap, length + head),
+            (-R["res_slot_length"], 0, -head, overlap))
+    mcon = R["mcon_size"]
+    mcon_x = cut_positions(-half, half, mcon, R["mcon_space"])
+    for slot_bottom, slot_top, li_bottom, li_top in ends:
+        for x in slot_x:
+            shapes.append(rect("licon", x, slot_bottom, x + slot, slot_top))
+        shapes.append(rect("li1", -half, li_bottom, half, li_top))
+        mcon_y = cut_positions(li_bottom, li_top, mcon, R["mcon_space"])
+        for x in mcon_x:
+            for y in mcon_y:
+                shapes.append(rect("mcon", x, y, x + mcon, y + mcon))
+        shapes.append(rect("met1", mcon_x[0] - R["met1_enclose_mcon"], mcon_y[0] - R["met1_enclose_mcon_end"],
+                           mcon_x[-1] + mcon + R["met1_enclose_mcon"], mcon_y[-1] + mcon + R["met1_enclose_mcon_end"]))
+    return shapes, [[-half, -head], [half, length + head]]
+
+
+# cap_mim_m3_1 unit: capm on its met3 bottom plate, via3 field to a met4 top plate over it
+def _mim_unit(params):
+    # an array repeats a few variants thousands of cuts each, so each variant's shapes are made once and shared
+    key = (params["w"], params["l"], params.get("short"))
+    if key not in _MIM_UNITS:
+        _MIM_UNITS[key] = _mim_unit_shapes(*key)
+    return _MIM_UNITS[key]
+
+
+_MIM_UNITS = {}
+
+
+def _mim_unit_shapes(w, length, side):
+    grow = R["met3_enclose_capm"]
+    cut = R["via3_size"]
+    inset = R["capm_enclose_via3"]
+    space = R["via3_space"]
+    shapes = [rect("capm", 0, 0, w, length), rect("met3", -grow, -grow, w + grow, length + grow)]
+    if side is None:
+        shapes.append(rect("met4", 0, 0, w, length))
+        for x in cut_positions(inset, w - inset, cut, space):
+            for y in cut_positions(inset, length - inset, cut, space):
+                shapes.append(rect("via3", x, y, x + cut, y + cut))
+        return shapes, [[-grow, -grow], [w + grow, length + grow]]
+
+    # dummy: two rows of via3 under a met4 strip, one inside the capm and one outside it along the given
+    # side, short the plates. The rest of a dummy carries no met4, so that the top-plate straps running
+    # past the ring couple no more to the tie-off than the inner straps do.
+    if side not in ("top", "bottom", "left", "right"):
+        raise ValueError(f"unknown side {side!r} for a dummy's short")
+    outside = R["capm_space_via3"]
+    pad3 = R["met3_enclose_via3_end"]
+    pad4 = R["met4_enclose_via3"]
+    vertical = side in ("left", "right")
+    span = length if vertical else w
+    along = cut_positions(inset, span - inset, cut, space)
+    edge = 0 if side in ("left", "bottom") else (w if vertical else length)
+    sign = -1 if side in ("left", "bottom") else 1
+    inner = edge - sign * (inset + cut // 2)
+    outer = edge + sign * (outside + cut // 2)
+    low, high = sorted((inner - sign * (cut // 2 + pad4), outer + sign * (cut // 2 + pad4)))
+    reach = sorted((edge, outer + sign * (cut // 2 + pad3)))
+    if vertical:
+        shapes += [rect("met4", low, 0, high, length), rect("met3", reach[0], -grow, reach[1], length + grow)]
+    else:
+        shapes += [rect("met4", 0, low, w, high), rect("met3", -grow, reach[0], w + grow, reach[1])]
+    for middle in (inner, outer):
+        for position in along:
+            if vertical:
+                shapes.append(rect("via3", middle - cut // 2, position, middle + cut // 2, position + cut))
+            else:
+                shapes.append(rect("via3", position, middle - cut // 2, position + cut, middle + cut // 2))
+    return shapes, [[-grow, -grow], [w + grow, length + grow]]
+
+
 SD_STRIP = _template("sd_strip", _sd_strip)
 FINGER = _template("finger", _finger)
 TAP = _template("tap", _tap)
 VIA1 = _template("via1", _via1)
 MCON = _template("mcon", _mcon)
+MIM_UNIT = _template("mim_unit", _mim_unit)
+RES_BAR = _template("res_bar", _res_bar)

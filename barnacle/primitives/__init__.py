@@ -10,7 +10,7 @@ import importlib
 
 from barnacle.primitives.base import Cell, ParameterError  # noqa: F401
 
-KINDS = ["mirror", "pair"]
+KINDS = ["mirror", "pair", "follower", "resistor", "mim", "ring"]
 
 
 def module(kind):

@@ -33,7 +33,8 @@ def mirror(kind, w, l, ratios, fingers, dummies=1):
                                            names, rail)
     cellname = name(kind, w, l, ratios, fingers, dummies)
     design, devices = build_row(cellname, kind, w_nm, l_nm, row_fingers, strips, rail, names, device["model"])
-    return Cell(cellname, "mirror", design, devices, names + [rail], lvt.centroids(devices, names))
+    return Cell(cellname, "mirror", design, devices, names + [rail], lvt.centroids(devices, names),
+                common_centroid=True, rings=1)
 
 
 def name(kind, w, l, ratios, fingers, dummies=1):

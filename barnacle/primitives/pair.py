@@ -25,7 +25,7 @@ def pair(kind, w, l, fingers, dummies=1):
     tracks = ["INP", "DP", "TAIL", "DN", "INN"]
     design, devices = build_row(cellname, kind, w_nm, l_nm, row_fingers, strips, rail, tracks, device["model"])
     return Cell(cellname, "pair", design, devices, ["INP", "INN", "DP", "DN", "TAIL", rail],
-                lvt.centroids(devices, ["DP", "DN"]))
+                lvt.centroids(devices, ["DP", "DN"]), common_centroid=True, rings=1)
 
 
 def name(kind, w, l, fingers, dummies=1):

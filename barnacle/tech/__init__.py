@@ -31,6 +31,10 @@ def snap_up(value):
     return int(math.ceil(value / GRID - 1e-9)) * GRID
 
 
+def snap_down(value):
+    return -snap_up(-value)
+
+
 def snap(value):
     return int(round(value / GRID)) * GRID
 

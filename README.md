@@ -6,17 +6,18 @@ Filters Employing Single FDCCII" (Section 2, Fig. 2) with f0 = 1.592 MHz and
 Q = 1. Every transistor, resistor and capacitor is placed by `barnacle`, our
 Python library of layout primitives on laygo2.
 
-The library's first part is built: the lvt current mirror and the interdigitated
-differential pair, each with its own technology data, GDS, SPICE subcircuit and
-centroid list. The conveyor and the filter are not built yet. signoff/pending
-lists everything that is still open.
+The primitive library is built: the lvt current mirror and differential pair,
+the native follower, the res_xhigh_po and MiM arrays and the two guard rings,
+each with its GDS, SPICE subcircuit and centroid list, and the checks that read
+their GDS. The conveyor and the filter are not built yet. signoff/pending lists
+everything that is still open.
 
 ## Set-up
 
 On a fresh machine, from the project's root:
 
     make          # build every view, then sign off each configuration
-    make test     # unit tests, centroid check, every signoff run, then signoff/pending
+    make test     # unit tests, centroid and ring checks, every signoff run, then signoff/pending
 
 The Makefile makes its own venv (.venv) from requirements.txt. laygo2 imports
 numpy, matplotlib and PyYAML without declaring them, so the requirements name
@@ -26,7 +27,8 @@ The project needs `signoff`, the sign-off command installed on the machine, with
 the tools it drives (Magic, Netgen, KLayout, ngspice) and the sky130A PDK under
 PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on signoff/pending. The primitives
-configuration ends OPEN while the primitives of part 2 are not drawn.
+configuration ends OPEN because signoff's lvs refuses a cell with no device,
+which a guard ring alone is (see signoff/pending).
 
 ## Library
 
@@ -34,15 +36,19 @@ configuration ends OPEN while the primitives of part 2 are not drawn.
 |---|---|
 | barnacle/tech/sky130.yaml | layer map, the design-rule numbers the generators use (each with its rule name), device limits, grid pitches |
 | barnacle/tech | loads the above, builds laygo2 placement and routing grids |
-| barnacle/templates.py | laygo2 UserDefinedTemplates: source/drain strip, gate finger, tap box, via1, mcon |
-| barnacle/row.py | one row of fingers on a shared diffusion inside a tap ring, placed and routed on laygo2 grids |
-| barnacle/primitives.py | mirror and pair: parameter checks, slot order, SPICE, centroids, cell names |
-| barnacle/gds.py | flat GDS through klayout.db, pins labelled on metal |
-| barnacle/centroid.py | centroid coincidence check read from the GDS |
+| barnacle/layout/templates.py | laygo2 UserDefinedTemplates: source/drain strip, gate finger, tap box, via1, mcon, resistor bar, MiM unit |
+| barnacle/layout/row.py | one row of fingers on a shared diffusion, placed and routed on laygo2 grids |
+| barnacle/layout/ring.py | closed tap rings and the deep n-well ring |
+| barnacle/layout/matching.py | common-centroid slot orders |
+| barnacle/layout/gds.py | flat GDS through klayout.db, pins labelled on metal |
+| barnacle/primitives/ | one module a primitive (mirror, pair, follower, resistor, mim, ring): parameter checks, drawing, SPICE, centroids, cell names |
+| barnacle/checks/centroid.py | centroid coincidence of matched MOS gates, resistor bars and MiM plates, read from the GDS |
+| barnacle/checks/rings.py | guard-ring closure, read from the GDS |
 | barnacle/build.py | builds the cells of a configuration into build/ |
+| benches/primitives/ | the testbench generators and the decks they write |
 
 Every shape is a laygo2 object: templates draw the kit layers directly, and the
-row is placed on a laygo2 PlacementGrid and routed on a RoutingGrid with via1
+rows are placed on laygo2 PlacementGrids and routed on RoutingGrids with via1
 templates. laygo2's own GDS interface goes through gdspy, so we write GDS with
 klayout.db from the flattened laygo2 design. No structure so far needed plain
 klayout.db or Magic Tcl drawing.
@@ -57,5 +63,6 @@ keeps the review of the plan and the runs that cover it.
 | build/gds/CELL.gds | layout |
 | build/spice/CELL.spice | schematic subcircuit |
 | build/centroids/CELL.json | the generator's own device centroids |
-| build/benches/*.sp | testbenches, compared with the committed benches/*.sp by signoff |
+| build/benches/primitives/*.sp | testbenches, compared with the committed benches/primitives/*.sp by signoff |
+| build/centroid.json, build/rings.json | results of the centroid and ring checks |
 | build/signoff/NAME/ | signoff's report.json and tool logs |
