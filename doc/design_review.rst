@@ -28,8 +28,9 @@ Findings of the first review
        on the loop nodes, a lead capacitor of about L_X / R^2 across R1 and R2, and
        sizing code that prints L_X, phase sum, f0 sum, sigmas and current for every
        candidate.
-     - Step 3: xport bench and the sizing table at ss 1.08 V. Step 4: ac bench at
-       every corner. Not built yet.
+     - Step 2: the single MiM cells (206 fF and 499 fF) that the lead capacitors
+       will be drawn from. Step 3: xport bench and the sizing table at ss 1.08 V.
+       Step 4: ac bench at every corner. Not built yet.
    * - 2
      - With followers on the Y inputs only, every beta is about 0.84 (native device,
        10/0.5, 1 uA) and the pair tails lose their headroom at ss 1.08 V. f0_ratio
@@ -37,8 +38,15 @@ Findings of the first review
      - high
      - Six matched followers (Y1 to Y4, XA, XB). Native L held at 0.5 um in one
        model bin.
-     - Step 3: gains bench (beta at every corner) and the pair gate voltage at the
-       signal trough at ss, -40 C, 1.08 V. Not built yet.
+     - Step 2, done for the follower alone: the generator refuses a native L
+       outside 0.5 to 0.59 um and a finger outside one model bin
+       (tests/test_follower.py, bad input), and the follower_shift and
+       follower_gain rows hold the shift and gain at 1 uA on the extracted
+       netlists at every corner (`signoff run signoff/primitives.toml`). The
+       crossings ss 1.08 V -40 C and ff 1.08 V 85 C miss those rows and are
+       listed under study:crossings. Step 3: gains bench (beta at every
+       corner) and the pair gate voltage at the signal trough at ss, -40 C,
+       1.08 V. Not built yet.
    * - 3
      - The f0 and Q budget did not add up, and magnitude-only alpha and beta miss
        phase. A fold with 0.991 magnitude but 5.7 degrees of lag moves f0 by +4 %
@@ -57,8 +65,10 @@ Findings of the first review
        budget, and BP THD over 40 samples as a stretch row.
      - Step 3: 40-sample copy mismatch run at ss 1.08 V. Steps 4 and 6: the mc and
        thd_bp_mc rows. Not built yet. The common-centroid layouts these sigmas
-       assume are held by the centroid check on every swept mirror and pair
-       (`make centroid`, run by `make test`).
+       assume are held by the centroid check on every swept mirror, pair,
+       two-resistor array and MiM pair (`make centroid`, run by `make test`),
+       and their systematic match by the mirror_ratio, pair_offset,
+       resistor_match and mim_ratio rows on the extracted netlists.
    * - 5
      - A 7/3 class-AB PMOS can't source the XA peak at 1.08 V (3.2 uA at ss -40 C
        where 16.1 uA is needed), and the HP tap, ZANC in parallel with ZBNC, halves
@@ -89,17 +99,20 @@ Findings of the first review
      - medium
      - 1 MOhm res_xhigh_po from LP to VCM inside the biquad, and a bench with LP
        open.
-     - Step 4: conditions bench. Step 6: the resistor in the layout. Not built yet.
+     - Step 2, done for the part: res_w0p35_l13p585_s10_n1 draws the 1 MOhm
+       resistor, held to the kit's nominal by the resistor_error row at every
+       corner. Step 4: conditions bench. Step 6: the resistor in the layout.
+       Not built yet.
    * - 9
      - A NAME:* pending row hides a regression once its first item passes.
      - medium
      - Once an item of a configuration passes, NAME:* gives way to rows for the
        items still failing.
-     - Step 1, done: signoff/pending has no primitives:* row. Every swept mirror
-       and pair, and the mirror_ratio and pair_offset rows, fail CI when missed
-       (`signoff run signoff/primitives.toml` in `make test`). The primitives of
-       step 2 are listed as [[cell]] entries without a layout, each with its own
-       drc, lvs and pex rows.
+     - Steps 1 and 2, done: signoff/pending has no primitives:* row. Every
+       swept primitive and every row of signoff/primitives.toml fails CI when
+       missed (`signoff run signoff/primitives.toml` in `make test`). The one
+       primitives row left is lvs of the guard rings alone, which signoff can't
+       judge (a cell with no device), with the ring check standing in.
    * - 10
      - The supply count left out a branch of each fold (48 uA, not 40 uA, before
        control current).

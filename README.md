@@ -37,7 +37,7 @@ which a guard ring alone is (see signoff/pending).
 | barnacle/tech/sky130.yaml | layer map, the design-rule numbers the generators use (each with its rule name), device limits, grid pitches |
 | barnacle/tech | loads the above, builds laygo2 placement and routing grids |
 | barnacle/layout/templates.py | laygo2 UserDefinedTemplates: source/drain strip, gate finger, tap box, via1, mcon, resistor bar, MiM unit |
-| barnacle/layout/row.py | one row of fingers on a shared diffusion, placed and routed on laygo2 grids |
+| barnacle/layout/row.py | rows of lvt or native fingers on a shared diffusion, side by side in one tap ring, placed and routed on laygo2 grids |
 | barnacle/layout/ring.py | closed tap rings and the deep n-well ring |
 | barnacle/layout/matching.py | common-centroid slot orders |
 | barnacle/layout/gds.py | flat GDS through klayout.db, pins labelled on metal |
