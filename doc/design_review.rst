@@ -149,8 +149,9 @@ for the step that builds the block, and its rows stand in signoff/pending.
        with (Y4,Y1). In Fig. 2 each pair then sees no difference and the tail
        ratios drop out of Q. A power-up and overload-recovery transient bench joins
        the biquad's rows.
-     - Step 3: the FDCCII generator. Step 4: the recovery bench. Open as
-       biquad:spec:overload_recovery.
+     - Step 3: the FDCCII generator. Step 4: the recovery bench (supply ramp
+       and a 50 uA input pulse, nodes a and b back within 20 mV). Open as
+       biquad:spec:recover.
    * - 2
      - No bench sees an X loop oscillate. With L_X of 30 uH, R1 of 10 kOhm and
        0.5 pF at IN, the XA loop has about 42 degrees of margin from the load pole
@@ -161,7 +162,9 @@ for the step that builds the block, and its rows stand in signoff/pending.
      - A binding row at every corner for the phase margin of both X loops, and a
        current step at IN that must settle, with LP held and open and with 0 and
        0.5 pF at IN.
-     - Steps 3 and 4. Open as biquad:spec:x_loop_margin.
+     - Steps 3 and 4: the stability bench (phase margin of at least 45 degrees,
+       a 10 uA step with LP held and a 0.2 uA step with LP open). Open as
+       biquad:spec:pm and biquad:spec:settle.
    * - 3
      - Nothing limits the gain or shape of the BP and HP outputs. If the generator
        leaves ZBNC off the HP net, HP carries HP + BP (1.41 at f0 instead of 1) and
@@ -170,7 +173,8 @@ for the step that builds the block, and its rows stand in signoff/pending.
        and don't move, and LVS is clean because both views share the generator.
      - medium
      - Binding rows of the project at every corner against equation (2): LP gain
-       at low frequency, BP gain at f0, HP gain well above f0 and HP rejection at
-       f0/10.
+       at f0/100, BP gain at f0 and HP gain at 2 f0 (each within 5 %), and HP
+       rejection at f0/10 (at most 0.02). The two cases become planted faults of
+       the biquad.
      - Step 4: ac bench. Open as biquad:spec:lp_gain, bp_gain, hp_gain and
        hp_rejection.

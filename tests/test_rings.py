@@ -165,6 +165,33 @@ def test_nested_rings_pass_with_their_nets(tmp_path):
     assert result.box_um(result.rings[0].inside) == [-1.5, -1.5, 5.5, 4.5]
 
 
+# the nets the rings are tied to
+def test_rings_shorted_by_metal_fail(tmp_path):
+    result = rings.check(cases.write_bridged(tmp_path / "bridged.gds"))
+    assert not result.passed
+    assert problems(result) == []
+    for found in result.rings:
+        assert found.nets == ["VDD", "VSSI"]
+        assert found.net_problems == ["ring ties VDD and VSSI together",
+                                      "an n-tap ring and a p-tap ring are on one net"]
+
+
+def test_n_and_p_rings_on_one_net_fail_with_one_label(tmp_path):
+    result = rings.check(cases.write_bridged(tmp_path / "bridged.gds", inner_net=None))
+    assert not result.passed
+    assert [found.net_problems for found in result.rings] == [["an n-tap ring and a p-tap ring are on one net"]] * 2
+
+
+def test_unlabelled_ring_fails(tmp_path, capsys):
+    path = cases.write(tmp_path / "bare.gds", [cases.Ring(net=None)])
+    result = rings.check(path)
+    assert not result.passed
+    assert result.rings[0].closed
+    assert result.rings[0].net_problems == ["ring is on no labelled net, so nothing ties it"]
+    assert rings.main([str(path)]) == 1
+    assert "FAIL: guard ring 1 net: ring is on no labelled net" in capsys.readouterr().out
+
+
 # taps that are no ring
 def test_lone_tap_fails(tmp_path):
     result = rings.check(cases.write_lone_tap(tmp_path / "lone.gds"))

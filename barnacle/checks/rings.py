@@ -13,6 +13,8 @@ from barnacle.tech import LAYERS
 
 SIDES = ("bottom", "right", "top", "left")
 LABELLED = ("met1", "li1")
+# conductors from the tap up, for the nets the rings are tied to
+STACK = ("tap", "licon", "li1", "mcon", "met1", "via", "met2")
 USAGE = "python -m barnacle.checks.rings GDS [GDS ...] [--json OUT]"
 
 
@@ -28,10 +30,13 @@ class Side:
 class Ring:
     kind: str
     outer: kdb.Box
+    tap: kdb.Polygon = None
     inside: kdb.Box = None
     nets: list = field(default_factory=list)
     sides: dict = field(default_factory=dict)
     problems: list = field(default_factory=list)
+    net_problems: list = field(default_factory=list)
+    cluster: int = None
 
     @property
     def closed(self):
@@ -51,7 +56,7 @@ class Result:
 
     @property
     def passed(self):
-        return all(ring.closed for ring in self.rings)
+        return all(ring.closed and not ring.net_problems for ring in self.rings)
 
     def um(self, value):
         return round(value * self.dbu_um, 6)
@@ -161,7 +166,7 @@ def check(path):
         footprint = kdb.Region(polygon)
         kinds = [kind for kind, implant in (("p", "psdm"), ("n", "nsdm"))
                  if not footprint.overlapping(layers[implant]).is_empty()]
-        ring = Ring(kind="".join(kinds) if len(kinds) == 1 else "?", outer=polygon.bbox())
+        ring = Ring(kind="".join(kinds) if len(kinds) == 1 else "?", outer=polygon.bbox(), tap=polygon)
 
         # the tap itself
         holes = polygon.holes()
@@ -210,16 +215,49 @@ def check(path):
             if missing:
                 ring.problems.append(f"no {' or '.join(missing)} on the {name} side")
 
-        # net names from labels on the ring's metal
-        for layer in LABELLED:
-            for text in labels[layer]:
-                spot = kdb.Box(text.position().x, text.position().y, text.position().x, text.position().y)
-                if not parts[layer].interacting(kdb.Region(spot.enlarged(1, 1))).is_empty():
-                    if text.string not in ring.nets:
-                        ring.nets.append(text.string)
         rings.append(ring)
 
+    _tie(layout, top, region, rings)
     return Result(str(path), top.name, dbu_um, rings)
+
+
+def _tie(layout, top, region, rings):
+    """Name each ring's net by connectivity up to met2; a ring must be on one labelled net of its own kind."""
+    l2n = kdb.LayoutToNetlist(top.name, layout.dbu)
+    layers = {name: region(name) for name in STACK}
+    for name, layer in layers.items():
+        l2n.register(layer, name)
+        l2n.connect(layer)
+    for lower, upper in zip(STACK, STACK[1:]):
+        l2n.connect(layers[lower], layers[upper])
+    for name in ("li1", "met1", "met2"):
+        index = layout.find_layer(*LAYERS[name]["label"])
+        labels = kdb.Texts() if index is None else kdb.Texts(top.begin_shapes_rec(index))
+        l2n.register(labels, name + "_label")
+        l2n.connect(layers[name], labels)
+    l2n.extract_netlist()
+    circuit = next(l2n.netlist().each_circuit_top_down())
+    taps = [(net, l2n.shapes_of_net(net, layers["tap"], True)) for net in circuit.each_net()]
+
+    kinds_on = {}
+    for ring in rings:
+        footprint = kdb.Region(ring.tap)
+        nets = [net for net, shapes in taps if not shapes.is_empty() and not shapes.overlapping(footprint).is_empty()]
+        if len(nets) != 1:
+            ring.net_problems.append(f"tap lies on {len(nets)} nets")
+            continue
+        net = nets[0]
+        # KLayout joins the names of a net with several labels by commas
+        ring.nets = sorted(net.name.split(",")) if net.name else []
+        if not ring.nets:
+            ring.net_problems.append("ring is on no labelled net, so nothing ties it")
+        elif len(ring.nets) > 1:
+            ring.net_problems.append(f"ring ties {' and '.join(ring.nets)} together")
+        kinds_on.setdefault(net.cluster_id, set()).add(ring.kind)
+        ring.cluster = net.cluster_id
+    for ring in rings:
+        if ring.cluster is not None and len(kinds_on[ring.cluster]) > 1:
+            ring.net_problems.append("an n-tap ring and a p-tap ring are on one net")
 
 
 def _ring_title(number, ring):
@@ -245,18 +283,21 @@ def _report(result):
                 lines.append(f"    {name:<6}  {result.um(side.width):8.3f}  {side.licons:5d}  {side.mcons:4d}")
         for problem in ring.problems:
             lines.append(f"    FAIL: open guard ring {number}: {problem}")
+        for problem in ring.net_problems:
+            lines.append(f"    FAIL: guard ring {number} net: {problem}")
     if result.passed:
-        lines.append(f"  pass: {len(result.rings)} of {len(result.rings)} rings closed")
+        lines.append(f"  pass: {len(result.rings)} of {len(result.rings)} rings closed, each on a net of its own")
     else:
         failed = sum(not ring.closed for ring in result.rings)
-        lines.append(f"  FAIL: {failed} of {len(result.rings)} rings open")
+        tied = sum(bool(ring.net_problems) for ring in result.rings)
+        lines.append(f"  FAIL: {failed} of {len(result.rings)} rings open, {tied} wrongly tied")
     return "\n".join(lines)
 
 
 def _record(result):
     rings = []
     for ring in result.rings:
-        entry = {"type": ring.kind, "nets": ring.nets, "closed": ring.closed, "outer_um": result.box_um(ring.outer),
+        entry = {"type": ring.kind, "nets": ring.nets, "closed": ring.closed, "net_problems": ring.net_problems, "outer_um": result.box_um(ring.outer),
                  "inside_um": None, "width_um": None, "sides": {}, "problems": ring.problems}
         if ring.inside is not None:
             entry["inside_um"] = result.box_um(ring.inside)

@@ -181,3 +181,17 @@ def write_two_tops(path):
         draw(layout, layout.create_cell(name), Ring(inner=(shift, 0, shift + 4000, 3000)))
     layout.write(str(path))
     return path
+
+
+def write_bridged(path, inner_net="VSSI"):
+    """The nested rings with a met1 bridge from the outer ring's left column into the inner one."""
+    rings = nested()
+    rings[1].net = inner_net
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("BRIDGED")
+    for ring in rings:
+        draw(layout, cell, ring)
+    cell.shapes(_layer(layout, "met1")).insert(kdb.Box(-1840, 1350, 0, 1650))
+    layout.write(str(path))
+    return path

@@ -292,9 +292,11 @@ because RC extraction can't see a missing ring. Every tap shape of a barnacle
 cell belongs to a ring, so each tap component must enclose exactly one inside.
 The li and met1 on that tap must each close a loop around the inside, and every
 side needs at least one licon under li and one mcon under li and met1. Each ring
-is reported with its inside box, its width (the narrowest side), the contacts on
-each side and the net labelled on its metal. `make rings` runs it on every swept
-cell drawn with rings. Sides and gaps are taken from bounding boxes, so a gap in
+must also sit on exactly one labelled net, traced up to met2, and an n-tap ring
+and a p-tap ring never share a net. That part stands in for lvs on the guard
+rings alone, which signoff refuses because they hold no device. Each ring is
+reported with its inside box, its width (the narrowest side), the contacts on
+each side and its net. `make rings` runs it on every swept cell drawn with rings. Sides and gaps are taken from bounding boxes, so a gap in
 a ring that is not rectangular is only reported as "does not close around an
 inside".
 
