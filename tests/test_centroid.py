@@ -9,8 +9,9 @@ from barnacle import build, primitives
 from barnacle.checks import centroid
 from barnacle.layout import gds
 from barnacle.tech import GRID
-from cases import damaged
+from cases import unchecked
 from cases import centroid_cases as cases
+from helpers import assert_check_refused
 
 ROOT = Path(__file__).resolve().parents[1]
 SIGNOFF_CELLS = build.cells_of(ROOT / "signoff" / "primitives.toml")
@@ -102,12 +103,7 @@ def test_worst_pair_in_cli_output(tmp_path, capsys):
 
 # cells that can't be checked
 def check_refused(path, capsys, reason):
-    with pytest.raises(centroid.CheckError, match=reason):
-        centroid.check(path)
-    assert centroid.main([str(path)]) == 2
-    output = capsys.readouterr().out
-    assert "ERROR, not checked" in output
-    assert "pass" not in output
+    assert_check_refused(centroid, path, capsys, reason)
 
 
 def test_missing_gds(tmp_path, capsys):
@@ -115,16 +111,16 @@ def test_missing_gds(tmp_path, capsys):
 
 
 def test_garbled_gds(tmp_path, capsys):
-    check_refused(damaged.write_garbled(tmp_path / "garbled.gds"), capsys, "unreadable GDS")
+    check_refused(unchecked.write_garbled(tmp_path / "garbled.gds"), capsys, "unreadable GDS")
 
 
 def test_truncated_gds(tmp_path, capsys):
     whole = cases.write(tmp_path / "whole.gds", cases.matched_pair())
-    check_refused(damaged.write_truncated(tmp_path / "cut.gds", whole), capsys, "unreadable GDS")
+    check_refused(unchecked.write_truncated(tmp_path / "cut.gds", whole), capsys, "unreadable GDS")
 
 
 def test_no_devices(tmp_path, capsys):
-    check_refused(cases.write_no_devices(tmp_path / "empty.gds"), capsys, "no devices")
+    check_refused(unchecked.write_metal_only(tmp_path / "empty.gds"), capsys, "no devices")
 
 
 def test_only_dummies(tmp_path, capsys):

@@ -10,9 +10,9 @@ from barnacle import build, primitives
 from barnacle.checks import rings
 from barnacle.primitives import ParameterError
 from barnacle.primitives.ring import ring
-from cases import damaged
+from cases import unchecked
 from cases import ring_cases as cases
-from helpers import assert_refused
+from helpers import assert_check_refused, assert_refused
 
 ROOT = Path(__file__).resolve().parents[1]
 SWEPT = build.cells_of(ROOT / "signoff" / "primitives.toml")
@@ -205,13 +205,7 @@ def test_tap_with_two_insides_fails(tmp_path):
 
 # cells that can't be checked
 def check_refused(path, capsys, reason):
-    with pytest.raises(rings.CheckError, match=reason):
-        rings.check(path)
-    assert rings.main([str(path)]) == 2
-    output = capsys.readouterr().out
-    assert "ERROR, not checked" in output
-    assert "pass" not in output
-    assert "open guard ring" not in output
+    assert_check_refused(rings, path, capsys, reason, never=("open guard ring",))
 
 
 def test_missing_gds(tmp_path, capsys):
@@ -223,16 +217,16 @@ def test_directory_is_no_gds(tmp_path, capsys):
 
 
 def test_garbled_gds(tmp_path, capsys):
-    check_refused(damaged.write_garbled(tmp_path / "garbled.gds"), capsys, "unreadable GDS")
+    check_refused(unchecked.write_garbled(tmp_path / "garbled.gds"), capsys, "unreadable GDS")
 
 
 def test_truncated_gds(tmp_path, capsys):
     whole = cases.write(tmp_path / "whole.gds", [cases.Ring()])
-    check_refused(damaged.write_truncated(tmp_path / "cut.gds", whole), capsys, "unreadable GDS")
+    check_refused(unchecked.write_truncated(tmp_path / "cut.gds", whole), capsys, "unreadable GDS")
 
 
 def test_cell_without_tap(tmp_path, capsys):
-    check_refused(cases.write_no_tap(tmp_path / "empty.gds"), capsys, "no tap in the cell")
+    check_refused(unchecked.write_metal_only(tmp_path / "empty.gds"), capsys, "no tap in the cell")
 
 
 def test_two_top_cells(tmp_path, capsys):

@@ -32,6 +32,19 @@ class Cell:
         return "\n".join(lines) + "\n"
 
 
+def area_centroids(devices, name_of=str):
+    """Area-weighted centroid in um of each matched device, keyed by name_of(device.group); dummies are left out."""
+    sums = {}
+    for device in devices:
+        if device.group:
+            entry = sums.setdefault(name_of(device.group), [0.0, 0.0, 0.0])
+            area = device.w_nm * device.l_nm
+            entry[0] += area * device.x_nm
+            entry[1] += area * device.y_nm
+            entry[2] += area
+    return {name: (x / area / 1000, y / area / 1000) for name, (x, y, area) in sums.items()}
+
+
 def nm(parameter, value, step=5):
     """A length in um as whole nm on a step grid."""
     try:

@@ -1,6 +1,6 @@
 """Rows of lvt fingers in common-centroid slot order, shared by the mirror and the pair."""
 
-from barnacle.primitives.base import ParameterError, mos_size
+from barnacle.primitives.base import ParameterError, area_centroids, mos_size
 
 DEVICE_OF_TYPE = {"n": "nfet_01v8_lvt", "p": "pfet_01v8_lvt"}
 RAIL_OF_TYPE = {"n": "VSS", "p": "VDD"}
@@ -29,13 +29,5 @@ def slot_fingers(kind, fingers_per_slot, order, dummies, gate_row, gate_net, dra
 
 
 def centroids(devices, names):
-    """Gate-area centroid of each matched device, in um."""
-    sums = {}
-    for device in devices:
-        if device.group:
-            entry = sums.setdefault(names[int(device.group)], [0.0, 0.0, 0.0])
-            area = device.w_nm * device.l_nm
-            entry[0] += area * device.x_nm
-            entry[1] += area * device.y_nm
-            entry[2] += area
-    return {name: (x / area / 1000, y / area / 1000) for name, (x, y, area) in sums.items()}
+    """Gate-area centroid of each matched device, in um, named by names[slot]."""
+    return area_centroids(devices, lambda group: names[int(group)])

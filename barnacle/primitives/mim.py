@@ -9,7 +9,7 @@ from laygo2.object.grid import OneDimGrid, PlacementGrid
 from laygo2.object.physical import Pin
 
 from barnacle.layout import templates
-from barnacle.primitives.base import NUMBER, Cell, ParameterError, count, nm, number_text, number_value
+from barnacle.primitives.base import NUMBER, Cell, ParameterError, area_centroids, count, nm, number_text, number_value
 from barnacle.tech import DEVICES, GRIDS, RULES, snap_up
 
 PATTERN = re.compile(rf"mim_(\d+(?:x\d+)*)_w{NUMBER}_l{NUMBER}(_ring)?")
@@ -115,11 +115,7 @@ def mim(units, w, l, ring=False):
     design, devices = draw(cellname, rows, columns, order, w_nm, l_nm, ring, caps, tops, bottoms)
     ports = [net for pair in zip(tops, bottoms) for net in pair] + ([DUMMY_NET] if ring else [])
 
-    centroids = {}
-    for cap in caps:
-        members = [device for device in devices if device.group == cap]
-        centroids[cap] = (sum(device.x_nm for device in members) / len(members) / 1000,
-                          sum(device.y_nm for device in members) / len(members) / 1000)
+    centroids = area_centroids(devices)
     return Cell(cellname, "mim", design, devices, ports, centroids, common_centroid=len(centroids) == 2)
 
 

@@ -8,7 +8,8 @@ from laygo2.object.physical import Pin
 
 from barnacle.layout import matching, templates
 from barnacle.layout.ring import tap_ring
-from barnacle.primitives.base import NUMBER, Cell, ParameterError, count, nm, number_text, number_value
+from barnacle.primitives.base import (NUMBER, Cell, ParameterError, area_centroids, count, nm, number_text,
+                                      number_value)
 from barnacle.tech import DEVICES, GRIDS, RULES, placement_grid, routing_grid, snap_down, snap_up
 
 R = RULES
@@ -75,7 +76,7 @@ def resistor(w, l, units, connection="series", resistors=1, dummies=1):
     ports = [port for index in range(1, resistors + 1) for port in (f"P{index}", f"N{index}")]
     bars = _bars(order, connection, dummies)
     design, devices = _layout(cellname, w_nm, l_nm, model, bars, ports, bridged=resistors == 1)
-    return Cell(cellname, "resistor", design, devices, ports + [RAIL], _centroids(devices),
+    return Cell(cellname, "resistor", design, devices, ports + [RAIL], area_centroids(devices),
                 common_centroid=resistors == 2, rings=1)
 
 
@@ -216,19 +217,6 @@ def _route(design, pitch, bars, pad_y, track_y, bridges, ports, ring):
             design.route(grid=route, mn=span)
             if net in ports:
                 design.pin(name=net, grid=route, mn=span, netname=net)
-
-
-def _centroids(devices):
-    """Body-area centroid of each resistor, in um."""
-    sums = {}
-    for device in devices:
-        if device.group:
-            entry = sums.setdefault(device.group, [0.0, 0.0, 0.0])
-            area = device.w_nm * device.l_nm
-            entry[0] += area * device.x_nm
-            entry[1] += area * device.y_nm
-            entry[2] += area
-    return {group: (x / area / 1000, y / area / 1000) for group, (x, y, area) in sums.items()}
 
 
 def name(w, l, units, connection="series", resistors=1, dummies=1):

@@ -122,16 +122,6 @@ def dummies_only():
     return [Transistor(0, "S", "S"), Transistor(SPACING, "S", "S")]
 
 
-def write_no_devices(path):
-    layout = kdb.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell("EMPTY")
-    _box(cell, layout, "met1", 0, 0, 1000, 300)
-    cell.shapes(_layer(layout, "met1", "label")).insert(kdb.Text("VSS", kdb.Trans(500, 150)))
-    layout.write(str(path))
-    return path
-
-
 def write_no_implant(path):
     layout = kdb.Layout()
     layout.dbu = 0.001

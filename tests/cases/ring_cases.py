@@ -164,16 +164,6 @@ def write_ladder(path):
     return path
 
 
-def write_no_tap(path):
-    layout = kdb.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell("EMPTY")
-    cell.shapes(_layer(layout, "met1")).insert(kdb.Box(0, 0, 1000, 300))
-    cell.shapes(_layer(layout, "met1", "label")).insert(kdb.Text("VSS", kdb.Trans(500, 150)))
-    layout.write(str(path))
-    return path
-
-
 def write_two_tops(path):
     layout = kdb.Layout()
     layout.dbu = 0.001
