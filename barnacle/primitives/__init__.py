@@ -10,7 +10,7 @@ import importlib
 
 from barnacle.primitives.base import Cell, ParameterError  # noqa: F401
 
-KINDS = ["mirror", "pair", "follower", "resistor", "mim", "ring"]
+KINDS = ["mirror", "pair", "follower", "resistor", "mim", "ring", "bank"]
 
 
 def module(kind):

@@ -14,7 +14,7 @@ sys.path.insert(0, str(HERE))
 from barnacle.build import cells_of  # noqa: E402
 from barnacle.primitives import parse_name  # noqa: E402
 
-DECKS = ["mirror", "pair", "follower", "resistor", "mim"]
+DECKS = ["mirror", "pair", "follower", "resistor", "mim", "bank"]
 
 
 def main(argv):

@@ -1,0 +1,52 @@
+"""lvt devices on one gate and one source, a drain each, in common centroid with dummies at both ends."""
+
+import re
+
+from barnacle.layout import matching
+from barnacle.layout.row import build_row
+from barnacle.primitives import lvt
+from barnacle.primitives.base import NUMBER, Cell, ParameterError, count, number_text, number_value
+
+PATTERN = re.compile(rf"bank_([a-z]+)_(\d+(?:x\d+)*)_w{NUMBER}_l{NUMBER}_f(\d+)(?:_d(\d+))?")
+
+
+def bank(kind, w, l, ratios, fingers, dummies=1):
+    """Device k has gate G, source S and drain Dk, with ratios[k - 1] units of fingers each."""
+    device, w_nm, l_nm = lvt.size(kind, w, l)
+    count("fingers", fingers)
+    count("dummies", dummies)
+    if fingers % 2:
+        raise ParameterError("fingers", f"{fingers} is odd; a unit is built of two-finger slots")
+    if not isinstance(ratios, (list, tuple)) or not ratios:
+        raise ParameterError("ratios", f"{ratios!r} is not a list of at least one ratio")
+    for ratio in ratios:
+        count("ratios", ratio)
+    try:
+        order = matching.common_centroid([ratio * fingers // 2 for ratio in ratios])
+    except matching.PlacementError as error:
+        raise ParameterError("ratios", f"{list(ratios)} with {fingers} fingers can't be placed in common centroid: "
+                                       f"{error}") from None
+
+    rail = lvt.RAIL_OF_TYPE[kind]
+    drains = [f"D{index}" for index in range(1, len(ratios) + 1)]
+    row_fingers, strips = lvt.slot_fingers(kind, 2, order, dummies, ["A"] * len(ratios), ["G"] * len(ratios),
+                                           drains, "S")
+    cellname = name(kind, w, l, ratios, fingers, dummies)
+    design, devices = build_row(cellname, kind, w_nm, l_nm, row_fingers, strips, rail, ["G", "S"] + drains,
+                                device["model"])
+    return Cell(cellname, "bank", design, devices, ["G", "S"] + drains + [rail], lvt.centroids(devices, drains),
+                common_centroid=len(ratios) > 1, rings=1)
+
+
+def name(kind, w, l, ratios, fingers, dummies=1):
+    text = f"bank_{kind}_{'x'.join(str(r) for r in ratios)}_w{number_text(w)}_l{number_text(l)}_f{fingers}"
+    return text + (f"_d{dummies}" if dummies != 1 else "")
+
+
+def parse(match):
+    kind, ratios, w, l, fingers, dummies = match.groups()
+    return {"kind": kind, "w": number_value(w), "l": number_value(l), "ratios": [int(r) for r in ratios.split("x")],
+            "fingers": int(fingers), "dummies": int(dummies) if dummies else 1}
+
+
+build = bank
