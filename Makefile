@@ -2,9 +2,9 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CONFIGS := signoff/primitives.toml
+CONFIGS := signoff/primitives.toml signoff/fdccii.toml
 
-.PHONY: all views centroid rings unit signoff pending test clean
+.PHONY: all views centroid rings sizing study gmid unit signoff pending test clean
 
 all: views signoff
 
@@ -17,6 +17,7 @@ $(VENV)/stamp: requirements.txt
 views: $(VENV)/stamp
 	$(PY) -m barnacle.build signoff/primitives.toml --out build
 	$(PY) benches/primitives/generate.py signoff/primitives.toml build/benches/primitives
+	$(PY) -m barnacle.build signoff/fdccii.toml --out build
 
 # cells drawn in common centroid, and cells drawn with tap rings
 centroid: views
@@ -26,6 +27,18 @@ centroid: views
 rings: views
 	$(PY) -m barnacle.checks.rings --json build/rings.json \
 	  $$($(PY) -m barnacle.build signoff/primitives.toml --list --drawn-with rings | sed 's|.*|build/gds/&.gds|')
+
+# the candidates' estimates, from the committed gm/ID tables
+sizing: $(VENV)/stamp
+	$(PY) -m barnacle.sizing.conveyor
+
+# outside CI: every candidate through the FDCCII benches, with 40 mismatch samples at ss 1.08 V
+study: $(VENV)/stamp
+	$(PY) -m barnacle.sizing.study --out build/study
+
+# outside CI: regenerate the gm/ID tables (about a minute on 6 workers)
+gmid: $(VENV)/stamp
+	$(PY) -m barnacle.sizing.sweep --out barnacle/sizing/tables --jobs 6
 
 unit: $(VENV)/stamp
 	$(PY) -m pytest -q -p no:cacheprovider tests
@@ -40,7 +53,7 @@ pending:
 # every part runs, timed, even after one fails; the exit status tells
 test: $(VENV)/stamp
 	@status=0; \
-	for target in unit centroid rings; do \
+	for target in unit sizing centroid rings; do \
 	  start=$$(date +%s); $(MAKE) --no-print-directory $$target || status=1; \
 	  echo "--- make $$target: $$(( $$(date +%s) - start )) s"; \
 	done; \

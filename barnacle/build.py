@@ -10,18 +10,24 @@ import time
 import tomllib
 from pathlib import Path
 
-from barnacle import primitives
+from barnacle import blocks, primitives
 from barnacle.layout import gds
 
 
 def cells_of(config):
-    """The swept cells: [library] cells. [[cell]] entries are primitives still to be drawn."""
+    """The cells of [library] cells."""
     with open(config, "rb") as handle:
         data = tomllib.load(handle)
     return list(data.get("library", {}).get("cells", []))
 
 
 def build(name, out):
+    if blocks.is_block(name):
+        # a block's layout is not drawn yet, so only its schematic is written
+        spice_path = out / "spice" / f"{name}.spice"
+        spice_path.parent.mkdir(parents=True, exist_ok=True)
+        spice_path.write_text(blocks.schematic(name))
+        return None
     cell = primitives.from_name(name)
     gds_path = out / "gds" / f"{name}.gds"
     spice_path = out / "spice" / f"{name}.spice"
@@ -50,7 +56,8 @@ def main(argv=None):
     names = args.cell or cells_of(args.config)
     if args.list:
         if args.drawn_with:
-            names = [name for name in names if _drawn_with(primitives.from_name(name), args.drawn_with)]
+            names = [name for name in names
+                     if not blocks.is_block(name) and _drawn_with(primitives.from_name(name), args.drawn_with)]
         print("\n".join(names))
         return 0
     out = Path(args.out)

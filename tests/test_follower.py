@@ -168,8 +168,12 @@ def test_deck_refuses_missing_or_garbled_cells():
         bench.deck([("follower_w10_l0p5_f1", {"w": 10.0, "l": 0.5, "fingers": 1})])
 
 
-def test_committed_deck_is_generated_from_the_sweep():
-    cells = [(cellname, primitives.parse_name(cellname)[1]) for cellname in SWEEP]
+def test_committed_deck_is_generated_from_the_configuration():
+    from barnacle.build import cells_of
+
+    names = [name for name in cells_of(str(ROOT / "signoff" / "primitives.toml")) if name.startswith("follower_")]
+    assert set(SWEEP) <= set(names)
+    cells = [(cellname, primitives.parse_name(cellname)[1]) for cellname in names]
     assert (ROOT / "benches" / "primitives" / "follower.sp").read_text() == bench.deck(cells)
 
 

@@ -1,0 +1,1 @@
+"""Device characterisation tables for sizing: ngspice sweeps and their interpolation."""

@@ -1,0 +1,113 @@
+"""Sizing of the conveyor from the budget."""
+
+import math
+from dataclasses import replace
+
+import pytest
+
+from barnacle.primitives.base import ParameterError
+from barnacle.sizing import conveyor as sizing
+
+
+@pytest.fixture(scope="module")
+def chosen():
+    return sizing.size(sizing.CHOSEN)
+
+
+def test_chosen_sizes(chosen):
+    assert (chosen.nout.width, chosen.nout.l) == (4.0, 2.0)
+    assert (chosen.pout.width, chosen.pout.l) == (19.0, 2.0)
+    assert chosen.pair.w * chosen.pair.fingers == 8.0
+    assert chosen.fold_n == chosen.nout and chosen.fold_p == chosen.pout
+    # the replica carries one 1 uA unit at the outputs' density: 19 um at 2 uA is 9.5 um at 1 uA
+    assert chosen.iq_replica.width == pytest.approx(9.5)
+
+
+def test_l_x_against_hand_calculation(chosen):
+    # ss 1.08 V, 27 C, read off the tables: NMOS 4/2 at 2 uA gm 33.2 uS, cgg 41.0 fF; PMOS 19/2 at
+    # 2 uA gm 27.6 uS, cgg 116.6 fF; pair side 8/4 at 1 uA gm 19.64 uS; follower gain 0.869;
+    # servo pair side 2/1 at 0.5 uA cgg 9.84 fF
+    c_loop = 3 * 41.0e-15 + 9.84e-15 + 30e-15
+    cc = 4 * (15.65e-6) ** 2 * 2e-3
+    coupling = 0.869 * cc / (cc + 3 * 116.6e-15 + 20e-15)
+    gm_out = 33.2e-6 + coupling * 27.6e-6
+    l_x = c_loop / (gm_out * 19.64e-6 * 0.869)
+    assert l_x == pytest.approx(179e-6, rel=0.01)
+    estimate = sizing.estimate(sizing.CHOSEN, chosen, sizing.SIDE)
+    assert estimate.l_x == pytest.approx(l_x, rel=0.02)
+    assert estimate.c_loop == pytest.approx(c_loop, rel=0.02)
+
+
+def test_supply_count_by_hand(chosen):
+    # IBIAS 1, cascode bias 1, replica diode and copy 2, six followers 6, four tails 8, two buffers 4,
+    # two servos 2, and 2 uA for each of 15 class-AB branches: port A output, ZAP and two fold inputs, ZAN, ZANC (6); port B
+    # output, ZBP, two fold inputs, ZBN, ZBNC, the BP tap's diode and ZBPC (8), and the fold diode
+    # of the BP tap's second mirror (1)
+    branches = sizing.count(sizing.CHOSEN, chosen)
+    assert sum(branches.values()) == pytest.approx(54e-6)
+    assert branches["folds"] == pytest.approx(14e-6)
+
+
+def test_count_follows_outputs(chosen):
+    without = chosen.with_outputs([name for name in chosen.outputs if name != "ZAP"])
+    assert sum(sizing.count(sizing.CHOSEN, without).values()) == pytest.approx(52e-6)
+
+
+def test_peak_gates_held(chosen):
+    gn, gn_max, gp, gp_min = sizing.peak_gates(sizing.CHOSEN, chosen)
+    assert gn <= gn_max
+    assert gp >= gp_min
+
+
+def test_pmos_one_step_narrower_misses_the_floor(chosen):
+    narrower = replace(chosen, pout=replace(chosen.pout, w=chosen.pout.w - sizing.FINGER_STEP))
+    _, _, gp, gp_min = sizing.peak_gates(sizing.CHOSEN, narrower)
+    assert gp < gp_min
+
+
+@pytest.mark.parametrize("total, finger", [(3.99, 1.0), (4.0, 1.0), (4.01, 1.25)])
+def test_finger_width_rounds_up(total, finger):
+    assert sizing.finger_width(total) == finger
+
+
+def test_mismatch_of_a_half_by_hand(chosen):
+    sigma = sizing.sigmas(sizing.CHOSEN, chosen)
+    # gm/ID 16.6 at 2 uA in 4/2 um: 16.6 * 5.456 mV um * sqrt(2 / 8 um^2)
+    assert sigma["half_n"] == pytest.approx(16.6 * 5.456e-3 * math.sqrt(2 / 8), rel=0.02)
+    assert sigma["copy"] == pytest.approx(math.hypot(sigma["half_n"], sigma["half_p"]) / 2)
+
+
+@pytest.mark.parametrize("change, parameter", [
+    ({"sigma_n": 0.0}, "sigma"),
+    ({"tail": 2.5e-6}, "tail"),
+    ({"buffer": 0.0}, "buffer"),
+])
+def test_bad_budget_refused(change, parameter):
+    with pytest.raises(ParameterError) as error:
+        sizing.size(replace(sizing.CHOSEN, **change))
+    assert error.value.parameter == parameter
+
+
+def test_unreachable_gate_floor_refused(monkeypatch):
+    monkeypatch.setattr(sizing, "PMOS_GATE_FLOOR", 0.9)
+    with pytest.raises(ParameterError) as error:
+        sizing.size(sizing.CHOSEN)
+    assert error.value.parameter == "out_l"
+
+
+def test_report_prints_both_corners(capsys):
+    sizing.report(sizing.CHOSEN)
+    text = capsys.readouterr().out
+    assert "ss 1.08 V" in text and "ff 1.2 V" in text and "total 54.0 uA" in text
+
+
+def test_every_cell_of_the_chosen_conveyor_is_swept(chosen):
+    import tomllib
+
+    from barnacle.blocks import fdccii
+
+    with open("signoff/primitives.toml", "rb") as handle:
+        swept = set(tomllib.load(handle)["library"]["cells"])
+    without = chosen.with_outputs([name for name in chosen.outputs if name != "ZAP"])
+    missing = [name for name in fdccii.cells(chosen) + fdccii.cells(without) if name not in swept]
+    assert not missing
