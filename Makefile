@@ -3,6 +3,7 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/fdccii.toml
+TESTS ?= tests
 
 .PHONY: all views centroid rings sizing study gmid unit signoff pending test clean
 
@@ -41,7 +42,7 @@ gmid: $(VENV)/stamp
 	$(PY) -m barnacle.sizing.sweep --out barnacle/sizing/tables --jobs 6
 
 unit: $(VENV)/stamp
-	$(PY) -m pytest -q -p no:cacheprovider tests
+	$(PY) -m pytest -q -p no:cacheprovider $(TESTS)
 
 # each configuration runs whole, even after one fails
 signoff: views

@@ -29,8 +29,13 @@ Findings of the first review
        sizing code that prints L_X, phase sum, f0 sum, sigmas and current for every
        candidate.
      - Step 2: the single MiM cells (206 fF and 499 fF) that the lead capacitors
-       will be drawn from. Step 3: xport bench and the sizing table at ss 1.08 V.
-       Step 4: ac bench at every corner. Not built yet.
+       will be drawn from. Step 3, run: the sizing table prints L_X, phase, f0
+       error, sigmas and the count for three candidates (`make sizing`), and the
+       xport bench measures Z_X of 1732 to 2169 Ohm (L_X 173 to 217 uH, real
+       part -79 to +60 Ohm) at the six corners (`signoff run
+       signoff/fdccii.toml`). The 300 Ohm budget rows zx_a and zx_b are missed,
+       with three attempts in doc/fdccii_sizing.md. Step 4: the lead capacitor
+       and the ac bench. Not built yet.
    * - 2
      - With followers on the Y inputs only, every beta is about 0.84 (native device,
        10/0.5, 1 uA) and the pair tails lose their headroom at ss 1.08 V. f0_ratio
@@ -44,9 +49,12 @@ Findings of the first review
        follower_gain rows hold the shift and gain at 1 uA on the extracted
        netlists at every corner (`signoff run signoff/primitives.toml`). The
        crossings ss 1.08 V -40 C and ff 1.08 V 85 C miss those rows and are
-       listed under study:crossings. Step 3: gains bench (beta at every
-       corner) and the pair gate voltage at the signal trough at ss, -40 C,
-       1.08 V. Not built yet.
+       listed under study:crossings. Step 3, run: six matched followers in
+       the generator, and the gains bench gives beta of 0.970 to 0.997 at
+       the six corners, so the 0.99 budget rows miss at ff 1.2 V and ff
+       1.08 V. The pair gate at the signal trough was not run. At ss 1.08 V,
+       -40 C the tails already sit at 63 mV at the operating point
+       (doc/fdccii_sizing.md, Crossings).
    * - 3
      - The f0 and Q budget did not add up, and magnitude-only alpha and beta miss
        phase. A fold with 0.991 magnitude but 5.7 degrees of lag moves f0 by +4 %
@@ -54,8 +62,10 @@ Findings of the first review
      - high
      - Budget rewritten over both ports and both nodes with the Q sensitivity of
        about 3.7 % a degree. alpha and beta taken as complex numbers.
-     - Step 3: the gains bench prints phase. Step 7: (9a) and (9b) predict f0 and Q
-       within 3 %. Not built yet.
+     - Step 3, run: the gains bench prints the phase of each alpha and beta at
+       f0. The "+" copies lead by 0.06 degrees, the folds lag 5.1 to 7.8
+       degrees (ZBPC 9.5 to 10.7), and beta lags 10.0 to 13.3 degrees. Step 7:
+       (9a) and (9b) predict f0 and Q within 3 %. Not built yet.
    * - 4
      - The mismatch budget was too small for the PDK's A_VT (5.46 mV um n lvt,
        10.89 mV um p lvt). 40 seeds gave 2.0 % and 3.7 % copy sigma, and tail ratios
@@ -63,8 +73,10 @@ Findings of the first review
      - high
      - Copy sigma about 2 %, f0 systematic error within 1.5 %, tails inside the Q
        budget, and BP THD over 40 samples as a stretch row.
-     - Step 3: 40-sample copy mismatch run at ss 1.08 V. Steps 4 and 6: the mc and
-       thd_bp_mc rows. Not built yet. The common-centroid layouts these sigmas
+     - Step 3, run: 40 samples at ss 1.08 V (`make study`) give alpha sigma of
+       1.8 % and 2.1 % on the "+" outputs and 2.8 % and 2.9 % on the "-"
+       outputs, so the "-" outputs miss the 2.0 % budget. Steps 4 and 6: the
+       mc and thd_bp_mc rows. Not built yet. The common-centroid layouts these sigmas
        assume are held by the centroid check on every swept mirror, pair,
        two-resistor array and MiM pair (`make centroid`, run by `make test`),
        and their systematic match by the mirror_ratio, pair_offset,
@@ -76,8 +88,13 @@ Findings of the first review
      - high
      - The sizing code checks each class-AB half at quiescent plus peak current at
        ss, -40 C, 1.08 V. ZANC and ZBNC get at least 2 MOhm each.
-     - Step 3: sizing check and zout bench. Step 4: thd at every corner and
-       zout_hp. Not built yet.
+     - Step 3, run: the sizing code sizes the PMOS half at ss 1.08 V, -40 C
+       (19/2 um, gate 0.201 V at Iq plus 14.1 uA), and the swing bench on the
+       full conveyor gives 0.194 V there, 6 mV under the floor. Every Z
+       output measures 1.70 MOhm or more at the six corners (zout bench), so
+       ZANC and ZBNC miss the 2 MOhm each that the fix asks for, and the HP
+       tap will be about 0.85 MOhm. Step 4: thd at every corner and zout_hp.
+       Not built yet.
    * - 6
      - Capacitance at IN lowers Q (0.90 at 1.11 pF) and forms the XA loop's second
        pole with R1.
@@ -119,7 +136,10 @@ Findings of the first review
      - medium
      - Count rewritten (46 uA at tt, 44 uA in the biquad) and owned by the sizing
        code.
-     - Step 3: supply bench at every 1.2 V corner. Not built yet.
+     - Step 3, run: the sizing code counts 54 uA branch by branch, checked by
+       hand (tests/test_sizing.py) and against a tt operating point
+       (tests/test_fdccii.py, 54.4 uA). The supply bench gives 51.7 to 56.7 uA
+       at the 1.2 V corners.
 
 Cases of the second review
 --------------------------
@@ -178,3 +198,101 @@ for the step that builds the block, and its rows stand in signoff/pending.
        the biquad.
      - Step 4: ac bench. Open as biquad:spec:lp_gain, bp_gain, hp_gain and
        hp_rejection.
+
+Findings of the third review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - 14
+     - LP at 10 f0 and HP at 5 f0 are set by Z_X, not by the filter.
+     - high
+     - HP gain taken at 2 f0, lp_rejection a stretch row.
+     - Step 4: ac rows. Not built yet. The conveyor's L_X of 173 to 217 uH
+       is above the 100 uH up to which the HP gain at 2 f0 holds, so the lead
+       capacitor must cancel it.
+   * - 15
+     - The open-LP step can never settle at 10 uA.
+     - high
+     - Open-LP step of 0.2 uA judged by V(XA) - V(b).
+     - Step 4: stability bench, open as biquad:spec:settle. Not built yet.
+   * - 16
+     - The lead of C_IN and the f0 items overran their allocations.
+     - high
+     - Lead across R1 sized L_X / R1^2 - C_IN, which needs L_X of at least
+       50 uH on port A.
+     - Step 3, run: the xport bench gives L_X of 173 to 217 uH, so the lead is
+       about 1.3 pF across R1 and 1.8 pF across R2. Step 4: the ac bench.
+       Not built yet.
+   * - 17
+     - Copies with 3.5 % halves miss both mismatch rows.
+     - high
+     - Alpha sigma at most 2.0 % end to end.
+     - Step 3, run: 2.8 % and 2.9 % on the "-" outputs over 40 samples, so the
+       budget is missed. Attempt 2 (halves at 2.5 %) breaks the X loop
+       (Z_X 7.2 to 10 kOhm, beta 0.57). doc/fdccii_sizing.md keeps both.
+   * - 18
+     - The supply count left out what the levers add.
+     - medium
+     - Count owned by the sizing code.
+     - Step 3, run: see finding 10.
+
+Findings of the fourth review
+-----------------------------
+
+Each case below was run on the full conveyor by the swing bench, which forces
+14.1 uA into and out of both X ports at the six corners and at -40 C, 27 C and
+85 C (`signoff run signoff/fdccii.toml`, budget rows of our own).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - 19
+     - The count did not match the port that was measured.
+     - high
+     - Count restated, L_X printed against Iq and tail current.
+     - Step 3, run: `make sizing` prints both for each candidate, and
+       `make study` measures them (Iq 2 uA and 2 uA tails, 54 uA, L_X 173
+       to 217 uH; Iq 1.5 uA and 3 uA tails, 49.5 uA, L_X 210 to 354 uH).
+   * - 20
+     - The fold's input copy saturates at the sink peak.
+     - high
+     - A fold whose diode gate is level-shifted.
+     - Step 3, run and missed: the fold outputs lose 11.8 % at the sink peak
+       and 14.7 % at the source peak (ss 1.08 V, -40 C). The level-shifted
+       fold is not built, and two plain fold sizes that were tried miss too.
+   * - 21
+     - The PMOS gate range and the shift's sign were wrong.
+     - high
+     - PMOS half sized at ss 1.08 V, -40 C, gate at 0.2 V or more at the peak.
+     - Step 3, run: the PMOS gate reaches 0.194 V at the source peak at ss
+       1.08 V, -40 C, and 0.2 V or more at the other 17 points.
+   * - 22
+     - At the sink peak the NMOS gate node runs into the input stage's
+       cascode.
+     - medium
+     - gm/ID and the cascode bias checked at the peak.
+     - Step 3, run: the NMOS gate stays at 0.747 V or less, under 0.83 V. X
+       moves 3.8 to 6.0 mV at the sink peak at 27 C and up to 17.8 mV at ff
+       1.2 V, 85 C.
+   * - 23
+     - The measured port fails at the ff 85 C 1.08 V crossing.
+     - medium
+     - The cascode bias from a replica of the tail node.
+     - Step 3, run and missed: at ff 1.08 V, 85 C Z_X is 7.1 kOhm and beta
+       0.62. The tails rise to 0.36 V with the followers' shift, and the loop
+       node falls to 0.48 V. The replica bias is not built. Listed under
+       study:crossings.

@@ -352,8 +352,8 @@ def test_hand_count():
     assert {d.role for d in supply_probes(FULL)} == set(BRANCH_UA)
 
 
-@pytest.fixture(scope="module")
-def operating_point(tmp_path_factory):
+def simulate(run, process, temp, vdd, circuit, measures, names):
+    """One ngspice run of the full FDCCII; returns the named figures."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         pytest.fail("PDK_ROOT is not set")
@@ -366,34 +366,22 @@ def operating_point(tmp_path_factory):
     if not ngspice:
         pytest.fail("ngspice is not on PATH")
 
-    run = tmp_path_factory.mktemp("fdccii_op")
     (run / "fdccii.spice").write_text(schematic(FULL))
     # the kit's own ngspice settings, one thread
     (run / ".spiceinit").write_text(spinit.read_text() + "set num_threads=1\n")
-
-    probes = supply_probes(FULL)
-    measures = [f"let branch_{k} = abs(@m.x1.{d.instance}.{d.name}.m{d.model}[id])*1e6".lower()
-                for k, d in enumerate(probes)]
-    names = ["idd_ua", "gn_a", "gn_b", "xa", "xb", "vcm"] + [f"branch_{k}" for k in range(len(probes))]
     deck = "\n".join([
         "* FDCCII operating point",
-        f".lib {library} tt",
+        f".lib {library} {process}",
         ".include fdccii.spice",
-        ".temp 27",
-        "Vdd vdd 0 1.2",
-        "Vcm vcm 0 0.6",
+        f".temp {temp}",
+        f"Vdd vdd 0 {vdd}",
+        f"Vcm vcm 0 {vdd / 2}",
         f"Ib vdd ibias {IBIAS_UA}u",
         f"Ra xa vcm {R_X:g}",
         f"Rb xb vcm {R_X:g}",
+        *circuit,
         "X1 vcm vcm vcm vcm xa xb vcm vcm vcm vcm vcm vcm vcm ibias vdd 0 fdccii",
         ".control",
-        "op",
-        "let idd_ua = -i(vdd)*1e6",
-        "let gn_a = v(x1.gn_a)",
-        "let gn_b = v(x1.gn_b)",
-        "let xa = v(xa)",
-        "let xb = v(xb)",
-        "let vcm = v(vcm)",
         *measures,
         *[f"echo {name} = $&{name}" for name in names],
         ".endc",
@@ -406,7 +394,18 @@ def operating_point(tmp_path_factory):
     (run / "op.log").write_text(result.stdout + result.stderr)
     if result.returncode:
         pytest.fail(f"ngspice exited {result.returncode}:\n{(result.stdout + result.stderr)[-2000:]}")
-    values = figures(result.stdout, names)
+    return figures(result.stdout, names)
+
+
+@pytest.fixture(scope="module")
+def operating_point(tmp_path_factory):
+    probes = supply_probes(FULL)
+    measures = [f"let branch_{k} = abs(@m.x1.{d.instance}.{d.name}.m{d.model}[id])*1e6".lower()
+                for k, d in enumerate(probes)]
+    names = ["idd_ua", "gn_a", "gn_b", "xa", "xb", "vcm"] + [f"branch_{k}" for k in range(len(probes))]
+    measures = ["op", "let idd_ua = -i(vdd)*1e6", "let gn_a = v(x1.gn_a)", "let gn_b = v(x1.gn_b)",
+                "let xa = v(xa)", "let xb = v(xb)", "let vcm = v(vcm)", *measures]
+    values = simulate(tmp_path_factory.mktemp("fdccii_op"), "tt", 27, 1.2, [], measures, names)
 
     per_instance = Counter()
     for k, device in enumerate(probes):
@@ -468,3 +467,19 @@ def test_no_branch_is_off_by_a_factor_of_two(operating_point, role):
             assert measured < 0.1, (part.name, measured)
         else:
             assert 1 / math.sqrt(2) < measured / expected < math.sqrt(2), (part.name, part.cell, measured, expected)
+
+
+# The sizing's gates at Iq + 14.1 uA against a second simulation: the full conveyor at ss 1.08 V
+# -40 C with the peak forced into XA, sunk for the NMOS gate and sourced for the PMOS gate.
+def test_peak_gates_against_the_full_conveyor(tmp_path):
+    from barnacle.sizing import conveyor
+
+    process, vdd, temp = conveyor.PEAK_CORNER
+    peak_ua = conveyor.PEAK * 1e6
+    # a second op opens a new plot, so the first gate is carried over in a variable
+    measures = [f"alter @ixa[dc] = {peak_ua}e-6", "op", "let sink = v(x1.gn_a)", "set sink = $&sink",
+                f"alter @ixa[dc] = -{peak_ua}e-6", "op", "let gn = $sink", "let gp = v(x1.gp_a)"]
+    values = simulate(tmp_path, process, temp, vdd, ["Ixa 0 xa dc 0"], measures, ["gn", "gp"])
+    gn, _, gp, _ = conveyor.peak_gates(conveyor.CHOSEN, FULL)
+    assert values["gn"] == pytest.approx(gn, abs=0.02)
+    assert values["gp"] == pytest.approx(gp, abs=0.02)

@@ -6,18 +6,26 @@ Filters Employing Single FDCCII" (Section 2, Fig. 2) with f0 = 1.592 MHz and
 Q = 1. Every transistor, resistor and capacitor is placed by `barnacle`, our
 Python library of layout primitives on laygo2.
 
-The primitive library is built: the lvt current mirror and differential pair,
-the native follower, the res_xhigh_po and MiM arrays and the two guard rings,
-each with its GDS, SPICE subcircuit and centroid list, and the checks that read
-their GDS. The conveyor and the filter are not built yet. signoff/pending lists
-everything that is still open.
+The primitive library is built: the lvt current mirror, device bank and
+differential pair, the native follower, the res_xhigh_po and MiM arrays and the
+two guard rings, each with its GDS, SPICE subcircuit and centroid list, and the
+checks that read their GDS. The FDCCII is built as a schematic from the
+primitives, sized by code from gm/ID tables, and measured at every corner. Its
+layout and the filter are not built yet. signoff/pending lists everything that is
+still open.
 
 ## Set-up
 
 On a fresh machine, from the project's root:
 
     make          # build every view, then sign off each configuration
-    make test     # unit tests, centroid and ring checks, every signoff run, then signoff/pending
+    make test     # unit tests, sizing table, centroid and ring checks, every signoff run, then signoff/pending
+
+Outside CI:
+
+    make sizing   # the sizing candidates' estimates, from the committed gm/ID tables
+    make study    # every candidate through the FDCCII benches, with 40 samples at ss 1.08 V
+    make gmid     # regenerate the gm/ID tables
 
 The Makefile makes its own venv (.venv) from requirements.txt. laygo2 imports
 numpy, matplotlib and PyYAML without declaring them, so the requirements name
@@ -28,7 +36,9 @@ the tools it drives (Magic, Netgen, KLayout, ngspice) and the sky130A PDK under
 PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on signoff/pending. The primitives
 configuration ends OPEN because signoff's lvs refuses a cell with no device,
-which a guard ring alone is (see signoff/pending).
+which a guard ring alone is (see signoff/pending). The FDCCII configuration
+(signoff/fdccii.toml) ends OPEN because its layout is not drawn, so its rows are
+met on the schematic only.
 
 ## Library
 
@@ -41,11 +51,14 @@ which a guard ring alone is (see signoff/pending).
 | barnacle/layout/ring.py | closed tap rings and the deep n-well ring |
 | barnacle/layout/matching.py | common-centroid slot orders |
 | barnacle/layout/gds.py | flat GDS through klayout.db, pins labelled on metal |
-| barnacle/primitives/ | one module a primitive (mirror, pair, follower, resistor, mim, ring): parameter checks, drawing, SPICE, centroids, cell names |
+| barnacle/primitives/ | one module a primitive (mirror, bank, pair, follower, resistor, mim, ring): parameter checks, drawing, SPICE, centroids, cell names |
+| barnacle/blocks/fdccii.py | the FDCCII netlist from the primitives, for any set of Z outputs |
+| barnacle/sizing/ | gm/ID sweep and tables, sizing of the conveyor from its budget, the study of the candidates |
 | barnacle/checks/centroid.py | centroid coincidence of matched MOS gates, resistor bars and MiM plates, read from the GDS |
 | barnacle/checks/rings.py | guard-ring closure, read from the GDS |
 | barnacle/build.py | builds the cells of a configuration into build/ |
 | benches/primitives/ | the testbench generators and the decks they write |
+| benches/fdccii/ | the FDCCII benches: supply, zout, xport, gains, startup, modes, swing |
 
 Every shape is a laygo2 object: templates draw the kit layers directly, and the
 rows are placed on laygo2 PlacementGrids and routed on RoutingGrids with via1
@@ -53,15 +66,16 @@ templates. laygo2's own GDS interface goes through gdspy, so we write GDS with
 klayout.db from the flattened laygo2 design. No structure so far needed plain
 klayout.db or Magic Tcl drawing.
 
-doc/primitives.md describes the layouts and their results. doc/design_review.rst
-keeps the review of the plan and the runs that cover it.
+doc/primitives.md describes the layouts and their results, doc/fdccii_sizing.md
+the conveyor, its sizing and its results. doc/design_review.rst keeps the review of
+the plan and the runs that cover it.
 
 ## Build outputs
 
 | path | content |
 |---|---|
 | build/gds/CELL.gds | layout |
-| build/spice/CELL.spice | schematic subcircuit |
+| build/spice/CELL.spice | schematic subcircuit (fdccii.spice: the whole conveyor) |
 | build/centroids/CELL.json | the generator's own device centroids |
 | build/benches/primitives/*.sp | testbenches, compared with the committed benches/primitives/*.sp by signoff |
 | build/centroid.json, build/rings.json | results of the centroid and ring checks |
