@@ -34,7 +34,7 @@ Findings of the first review
        xport bench measures Z_X of 1732 to 2169 Ohm (L_X 173 to 217 uH, real
        part -79 to +60 Ohm) at the six corners (`signoff run
        signoff/fdccii.toml`). The 300 Ohm budget rows zx_a and zx_b are missed,
-       with three attempts in doc/fdccii_sizing.md. Step 4: the lead capacitor
+       with three attempts in the FDCCII document. Step 4: the lead capacitor
        and the ac bench. Not built yet.
    * - 2
      - With followers on the Y inputs only, every beta is about 0.84 (native device,
@@ -54,7 +54,7 @@ Findings of the first review
        the six corners, so the 0.99 budget rows miss at ff 1.2 V and ff
        1.08 V. The pair gate at the signal trough was not run. At ss 1.08 V,
        -40 C the tails already sit at 63 mV at the operating point
-       (doc/fdccii_sizing.md, Crossings).
+       (the FDCCII document, Crossings).
    * - 3
      - The f0 and Q budget did not add up, and magnitude-only alpha and beta miss
        phase. A fold with 0.991 magnitude but 5.7 degrees of lag moves f0 by +4 %
@@ -237,7 +237,7 @@ Findings of the third review
      - Alpha sigma at most 2.0 % end to end.
      - Step 3, run: 2.8 % and 2.9 % on the "-" outputs over 40 samples, so the
        budget is missed. Attempt 2 (halves at 2.5 %) breaks the X loop
-       (Z_X 7.2 to 10 kOhm, beta 0.57). doc/fdccii_sizing.md keeps both.
+       (Z_X 7.2 to 10 kOhm, beta 0.57). The FDCCII document keeps both.
    * - 18
      - The supply count left out what the levers add.
      - medium

@@ -431,6 +431,20 @@ def test_supply_current_within_15_percent_of_the_hand_count(operating_point):
     assert abs(values["idd_ua"] / HAND_COUNT_UA - 1) <= 0.15, values["idd_ua"]
 
 
+def branch_currents(operating_point, role):
+    """(part, measured, expected) of each instance of a role; a branch expected off must be under 0.1 uA."""
+    _, per_instance, x_current = operating_point
+    found = []
+    for part in parts(FULL, role):
+        measured = per_instance[part.name]
+        expected = expected_ua(part, x_current)
+        if expected == 0:
+            assert measured < 0.1, (part.name, measured)
+        else:
+            found.append((part, measured, expected))
+    return found
+
+
 MISSES = {
     "follower": "each follower load is one 2 um finger, not four of the reference's 0.5 um fingers; at tt it "
                 "carries 1.19 uA, 15 % of it from the finger width and 4 % from its higher Vds",
@@ -445,28 +459,16 @@ MISSES = {
     pytest.param(role, marks=pytest.mark.xfail(strict=True, reason=MISSES[role])) if role in MISSES else role
     for role in BRANCH_UA])
 def test_branch_currents_within_15_percent_of_the_hand_count(operating_point, role):
-    _, per_instance, x_current = operating_point
-    for part in parts(FULL, role):
-        measured = per_instance[part.name]
-        expected = expected_ua(part, x_current)
-        if expected == 0:
-            assert measured < 0.1, (part.name, measured)
-        else:
-            assert abs(measured / expected - 1) <= 0.15, (part.name, part.cell, measured, expected)
+    for part, measured, expected in branch_currents(operating_point, role):
+        assert abs(measured / expected - 1) <= 0.15, (part.name, part.cell, measured, expected)
 
 
 # The 15 % rows above have listed misses, so this coarser check stands for every branch: a ratio
 # off by a factor of two lands outside sqrt(2), halfway on a log scale.
 @pytest.mark.parametrize("role", list(BRANCH_UA))
 def test_no_branch_is_off_by_a_factor_of_two(operating_point, role):
-    _, per_instance, x_current = operating_point
-    for part in parts(FULL, role):
-        measured = per_instance[part.name]
-        expected = expected_ua(part, x_current)
-        if expected == 0:
-            assert measured < 0.1, (part.name, measured)
-        else:
-            assert 1 / math.sqrt(2) < measured / expected < math.sqrt(2), (part.name, part.cell, measured, expected)
+    for part, measured, expected in branch_currents(operating_point, role):
+        assert 1 / math.sqrt(2) < measured / expected < math.sqrt(2), (part.name, part.cell, measured, expected)
 
 
 # The sizing's gates at Iq + 14.1 uA against a second simulation: the full conveyor at ss 1.08 V

@@ -36,6 +36,11 @@ def test_l_x_against_hand_calculation(chosen):
     estimate = sizing.estimate(sizing.CHOSEN, chosen, sizing.SIDE)
     assert estimate.l_x == pytest.approx(l_x, rel=0.02)
     assert estimate.c_loop == pytest.approx(c_loop, rel=0.02)
+    # port A without ZAP carries two output-type gates, not three
+    nozap = chosen.with_outputs([name for name in chosen.outputs if name != "ZAP"])
+    port_a = sizing.estimate(sizing.CHOSEN, nozap, sizing.SIDE, "A")
+    assert port_a.c_loop == pytest.approx(2 * 41.0e-15 + 9.84e-15 + 30e-15, rel=0.02)
+    assert sizing.estimate(sizing.CHOSEN, chosen, sizing.SIDE, "A").l_x == pytest.approx(estimate.l_x)
 
 
 def test_supply_count_by_hand(chosen):

@@ -1,6 +1,6 @@
 """Rows of lvt fingers in common-centroid slot order, shared by the mirror and the pair."""
 
-from barnacle.primitives.base import ParameterError, area_centroids, mos_size
+from barnacle.primitives.base import ParameterError, area_centroids, mos_size, number_text, number_value
 
 DEVICE_OF_TYPE = {"n": "nfet_01v8_lvt", "p": "pfet_01v8_lvt"}
 RAIL_OF_TYPE = {"n": "VSS", "p": "VDD"}
@@ -31,3 +31,14 @@ def slot_fingers(kind, fingers_per_slot, order, dummies, gate_row, gate_net, dra
 def centroids(devices, names):
     """Gate-area centroid of each matched device, in um, named by names[slot]."""
     return area_centroids(devices, lambda group: names[int(group)])
+
+
+def ratio_name(prefix, kind, w, l, ratios, fingers, dummies=1):
+    text = f"{prefix}_{kind}_{'x'.join(str(r) for r in ratios)}_w{number_text(w)}_l{number_text(l)}_f{fingers}"
+    return text + (f"_d{dummies}" if dummies != 1 else "")
+
+
+def ratio_parse(match):
+    kind, ratios, w, l, fingers, dummies = match.groups()
+    return {"kind": kind, "w": number_value(w), "l": number_value(l), "ratios": [int(r) for r in ratios.split("x")],
+            "fingers": int(fingers), "dummies": int(dummies) if dummies else 1}

@@ -5,7 +5,7 @@ import re
 from barnacle.layout import matching
 from barnacle.layout.row import build_row
 from barnacle.primitives import lvt
-from barnacle.primitives.base import NUMBER, Cell, ParameterError, count, number_text, number_value
+from barnacle.primitives.base import NUMBER, Cell, ParameterError, count
 
 PATTERN = re.compile(rf"mirror_([a-z]+)_(\d+(?:x\d+)+)_w{NUMBER}_l{NUMBER}_f(\d+)(?:_d(\d+))?")
 
@@ -38,14 +38,9 @@ def mirror(kind, w, l, ratios, fingers, dummies=1):
 
 
 def name(kind, w, l, ratios, fingers, dummies=1):
-    text = f"mirror_{kind}_{'x'.join(str(r) for r in ratios)}_w{number_text(w)}_l{number_text(l)}_f{fingers}"
-    return text + (f"_d{dummies}" if dummies != 1 else "")
+    return lvt.ratio_name("mirror", kind, w, l, ratios, fingers, dummies)
 
 
-def parse(match):
-    kind, ratios, w, l, fingers, dummies = match.groups()
-    return {"kind": kind, "w": number_value(w), "l": number_value(l), "ratios": [int(r) for r in ratios.split("x")],
-            "fingers": int(fingers), "dummies": int(dummies) if dummies else 1}
-
+parse = lvt.ratio_parse
 
 build = mirror

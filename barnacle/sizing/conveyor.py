@@ -138,18 +138,18 @@ class Estimate:
     follower_gain: float
 
 
-def loop_gates(c):
-    """Output-type gates on port B's loop node, the heavier of the two."""
-    part = next(p for p in fdccii.instances(c) if p.role == "output n" and p.nets[0] == "gn_B")
+def loop_gates(c, side="B"):
+    """Output-type gates on a port's loop node; port B's is the heavier of the two."""
+    part = next(p for p in fdccii.instances(c) if p.role == "output n" and p.nets[0] == f"gn_{side}")
     return len(part.nets) - 3
 
 
-def estimate(budget, c, corner):
+def estimate(budget, c, corner, side="B"):
     process, vdd, temp = corner
     nmos, pmos = Table.load(NMOS, process, vdd, temp), Table.load(PMOS, process, vdd, temp)
     native = Table.load(NATIVE, process, vdd, temp)
     vds = vdd / 2
-    gates = loop_gates(c)
+    gates = loop_gates(c, side)
 
     w_n, w_p = c.nout.width, c.pout.width
     vgs_n = nmos.gate_voltage(budget.iq / w_n, c.nout.l, vds)
@@ -264,8 +264,12 @@ def report(budget, out=None):
           f"{c.pair.w * c.pair.fingers:g}/{c.pair.l:g} um, Iq {budget.iq * 1e6:g} uA, tails "
           f"{budget.tail * 1e6:g} uA", file=out)
     rows = [("", "ss 1.08 V", "ff 1.2 V")]
+    # port A's loop node without ZAP, as in the biquad
+    nozap = c.with_outputs([name for name in c.outputs if name != "ZAP"])
+    for label, design, side in [("L_X port A (uH)", c, "A"), ("L_X port A without ZAP (uH)", nozap, "A")]:
+        rows.append((label, *(f"{estimate(budget, design, corner, side).l_x * 1e6:.0f}" for corner in (SIDE, FAST))))
     for label, value in [
-        ("L_X (uH)", lambda e: f"{e.l_x * 1e6:.0f}"),
+        ("L_X port B (uH)", lambda e: f"{e.l_x * 1e6:.0f}"),
         ("resistive Z_X (Ohm)", lambda e: f"{e.z_real:.0f}"),
         ("gm_out (uS)", lambda e: f"{e.gm_out * 1e6:.1f}"),
         ("gm_pair with follower (uS)", lambda e: f"{e.gm_pair * 1e6:.1f}"),

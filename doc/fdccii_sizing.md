@@ -183,7 +183,12 @@ tried with the same bench (`signoff sim` with the fold sizes changed, not kept):
 | L of 1 um | 14.5 % / 14.9 % | 1.4 % / 1.7 % | 1.043 |
 
 Neither holds the fold to 1 %, and both move alpha_an further out, so the plain
-fold stays until the level-shifted fold of the plan is built.
+fold stays until the level-shifted fold of the plan is built. At ss 1.08 V, -40 C
+the fold diode needs about 0.75 V of Vsg at 16 uA and the NMOS copy about 0.35 V,
+which is more than the supply. A level shift near the PMOS threshold lifts the
+diode's drain, but each of the six fold and BP-tap diodes would need its own
+follower (about 1 uA each, which the 60 uA row does not leave) or a resistor whose
+pole with the mirror gates falls near f0. Neither is built.
 
 The sizing code's gates at the peak agree with the full conveyor: NMOS 0.749 V
 against 0.745 V, PMOS 0.201 V against 0.194 V at ss 1.08 V, -40 C
@@ -209,6 +214,18 @@ gate at Iq) falls to 0.48 V, so the loop-node side of each pair has 0.12 V acros
 it. At ss 1.08 V, -40 C the shift is 0.06 V and the tails sit at 63 mV, under the
 bias mirror's saturation voltage. This is the spread that the design review's
 finding 23 names, and it stays listed under study:crossings in signoff/pending.
+Three sizes were tried at the crossings with the same commands (not kept):
+
+| attempt | Z_X, ss 1.08 V, -40 C | Z_X, ff 1.08 V, 85 C | tail and loop node, ff 1.08 V, 85 C |
+|---|---|---|---|
+| kept | 1543 Ohm | 7108 Ohm | 0.36 V and 0.48 V |
+| pairs half as wide (4 um a side) | 2121 Ohm | 5140 Ohm | 0.32 V and 0.48 V |
+| followers at 2 uA | 1701 Ohm | 4721 Ohm | 0.34 V and 0.48 V |
+| NMOS outputs half as wide | 1627 Ohm | 6743 Ohm | 0.36 V and 0.51 V |
+
+None of them gives the pair enough drain voltage at ff 85 C. The loop node sits at
+the servo's gate_q, so a narrower NMOS output does not lift it. A bias that tracks
+the tail node, as the plan asks, is the next step.
 
 ## Model against simulation
 
@@ -216,6 +233,7 @@ finding 23 names, and it stays listed under study:crossings in signoff/pending.
 |---|---|---|
 | L_X, ss 1.08 V | 179 uH | 179 uH (xport, port A) |
 | L_X, ff 1.2 V | 178 uH | 217 uH |
+| L_X of port A without ZAP, ss 1.08 V | 131 uH | not measured, the xport bench runs on the full cell |
 | resistive Z_X, ss 1.08 V and ff 1.2 V | 191 and 193 Ohm | -64 and +59 Ohm |
 | supply current, tt 1.2 V | 54.0 uA by count | 54.4 uA (supply bench) |
 
