@@ -61,6 +61,8 @@ test: $(VENV)/stamp
 	for config in $(CONFIGS); do \
 	  start=$$(date +%s); signoff run $$config || status=1; \
 	  echo "--- signoff run $$config: $$(( $$(date +%s) - start )) s"; \
+	  table=build/signoff/$$(basename $$config .toml)/spec/table.md; \
+	  if [ -f $$table ]; then echo "$$table:"; cat $$table; fi; \
 	done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
