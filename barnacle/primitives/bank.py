@@ -2,30 +2,16 @@
 
 import re
 
-from barnacle.layout import matching
 from barnacle.layout.row import build_row
 from barnacle.primitives import lvt
-from barnacle.primitives.base import NUMBER, Cell, ParameterError, count
+from barnacle.primitives.base import NUMBER, Cell
 
 PATTERN = re.compile(rf"bank_([a-z]+)_(\d+(?:x\d+)*)_w{NUMBER}_l{NUMBER}_f(\d+)(?:_d(\d+))?")
 
 
 def bank(kind, w, l, ratios, fingers, dummies=1):
     """Device k has gate G, source S and drain Dk, with ratios[k - 1] units of fingers each."""
-    device, w_nm, l_nm = lvt.size(kind, w, l)
-    count("fingers", fingers)
-    count("dummies", dummies)
-    if fingers % 2:
-        raise ParameterError("fingers", f"{fingers} is odd; a unit is built of two-finger slots")
-    if not isinstance(ratios, (list, tuple)) or not ratios:
-        raise ParameterError("ratios", f"{ratios!r} is not a list of at least one ratio")
-    for ratio in ratios:
-        count("ratios", ratio)
-    try:
-        order = matching.common_centroid([ratio * fingers // 2 for ratio in ratios])
-    except matching.PlacementError as error:
-        raise ParameterError("ratios", f"{list(ratios)} with {fingers} fingers can't be placed in common centroid: "
-                                       f"{error}") from None
+    device, w_nm, l_nm, order = lvt.ratio_row(kind, w, l, ratios, fingers, dummies, 1)
 
     rail = lvt.RAIL_OF_TYPE[kind]
     drains = [f"D{index}" for index in range(1, len(ratios) + 1)]

@@ -1,6 +1,7 @@
-"""Rows of lvt fingers in common-centroid slot order, shared by the mirror and the pair."""
+"""Rows of lvt fingers in common-centroid slot order, shared by the mirror, the bank and the pair."""
 
-from barnacle.primitives.base import ParameterError, area_centroids, mos_size, number_text, number_value
+from barnacle.layout import matching
+from barnacle.primitives.base import ParameterError, area_centroids, count, mos_size, number_text, number_value
 
 DEVICE_OF_TYPE = {"n": "nfet_01v8_lvt", "p": "pfet_01v8_lvt"}
 RAIL_OF_TYPE = {"n": "VSS", "p": "VDD"}
@@ -42,3 +43,23 @@ def ratio_parse(match):
     kind, ratios, w, l, fingers, dummies = match.groups()
     return {"kind": kind, "w": number_value(w), "l": number_value(l), "ratios": [int(r) for r in ratios.split("x")],
             "fingers": int(fingers), "dummies": int(dummies) if dummies else 1}
+
+
+def ratio_row(kind, w, l, ratios, fingers, dummies, least):
+    """Checks a row of ratioed units; returns the device, W and L in nm, and the centroid slot order."""
+    device, w_nm, l_nm = size(kind, w, l)
+    count("fingers", fingers)
+    count("dummies", dummies)
+    if fingers % 2:
+        raise ParameterError("fingers", f"{fingers} is odd; a unit is built of two-finger slots")
+    if not isinstance(ratios, (list, tuple)) or len(ratios) < least:
+        raise ParameterError("ratios", f"{ratios!r} is not a list of at least {'one' if least == 1 else 'two'} "
+                                       f"ratio{'' if least == 1 else 's'}")
+    for ratio in ratios:
+        count("ratios", ratio)
+    try:
+        order = matching.common_centroid([ratio * fingers // 2 for ratio in ratios])
+    except matching.PlacementError as error:
+        raise ParameterError("ratios", f"{list(ratios)} with {fingers} fingers can't be placed in common centroid: "
+                                       f"{error}") from None
+    return device, w_nm, l_nm, order
