@@ -15,10 +15,16 @@ $(VENV)/stamp: requirements.txt
 	$(PY) -m pip install --quiet -r requirements.txt
 	touch $@
 
-views: $(VENV)/stamp
+SOURCES := $(shell find barnacle benches/primitives -name '*.py') barnacle/tech/sky130.yaml $(wildcard barnacle/sizing/tables/*.csv) $(CONFIGS)
+
+views: build/views.stamp
+
+# built once for every check that reads the views
+build/views.stamp: $(VENV)/stamp $(SOURCES)
 	$(PY) -m barnacle.build signoff/primitives.toml --out build
 	$(PY) benches/primitives/generate.py signoff/primitives.toml build/benches/primitives
 	$(PY) -m barnacle.build signoff/fdccii.toml --out build
+	touch $@
 
 # cells drawn in common centroid, and cells drawn with tap rings
 centroid: views

@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field, replace
 
 from barnacle.primitives import bank, follower, mim, mirror, pair, resistor
-from barnacle.primitives.base import ParameterError, number_text
+from barnacle.primitives.base import ParameterError
 
 OUTPUTS = ["ZAP", "ZAN", "ZBP", "ZBN", "ZBPC", "ZANC", "ZBNC"]
 INPUTS = ["Y1", "Y2", "Y3", "Y4", "XA", "XB"]

@@ -1,9 +1,9 @@
-"""Sizing of the conveyor from the budget, and the study that prints each candidate."""
+"""Sizing of the conveyor from the budget, and the estimates printed for each candidate."""
 
 import argparse
 import math
 import sys
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 from barnacle.blocks import fdccii
 from barnacle.blocks.fdccii import Conveyor, Mos

@@ -1,21 +1,31 @@
 """Runs the FDCCII benches on every sizing candidate through signoff sim."""
 
 import argparse
+import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 from barnacle.blocks import fdccii
 from barnacle.sizing import conveyor
 
+CONFIG = "signoff/fdccii.toml"
 BENCHES = ["supply", "xport", "gains", "zout"]
 
 
-def config_text(folder):
-    lines = ['include = "signoff/fdccii.limits.toml"', "", "[library]", 'layout = ""',
+def config_text(folder, config_path=CONFIG):
+    """A configuration of the FDCCII's own decks and limits, reading the candidate's netlist from folder."""
+    with open(config_path, "rb") as handle:
+        config = tomllib.load(handle)
+    decks = {bench["name"]: bench["deck"] for bench in config.get("bench", [])}
+    missing = [bench for bench in BENCHES if bench not in decks]
+    if missing:
+        raise SystemExit(f"{config_path} has no bench {', '.join(missing)}")
+    lines = [f'include = "{config["include"]}"', "", "[library]", 'layout = ""',
              f'schematic = "{folder}/{{cell}}.spice"', 'cells = ["fdccii"]', ""]
     for bench in BENCHES:
-        lines += ["[[bench]]", f'name = "{bench}"', f'deck = "benches/fdccii/{bench}.sp"', ""]
+        lines += ["[[bench]]", f'name = "{bench}"', f'deck = "{decks[bench]}"', ""]
     return "\n".join(lines)
 
 
@@ -23,7 +33,9 @@ def run(command, bench, log):
     """signoff sim exits 1 when a row misses, which a study expects; a run that printed no figure failed."""
     result = subprocess.run(command, capture_output=True, text=True)
     log.write(result.stdout)
-    printed = any(line.startswith(f"{bench} ") and "=" in line for line in result.stdout.splitlines())
+    # a figure line reads "BENCH CORNER: name=number, ..."; a voided run prints "BENCH CORNER: ngspice: Error ..."
+    figure = re.compile(rf"{re.escape(bench)} [^:]+: \w+=[-+0-9.]")
+    printed = any(figure.match(line) for line in result.stdout.splitlines())
     if result.returncode not in (0, 1) or not printed:
         log.write(result.stderr)
         raise SystemExit(f"{' '.join(command)} printed no figure, exit {result.returncode}")

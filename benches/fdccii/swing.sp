@@ -43,14 +43,15 @@ foreach peak 14.1e-6 -14.1e-6
   let ix = $peak
   let ixa = ix - (v(xa) - $xa0)/10e3
   let ixb = ix - (v(xb) - $xb0)/10e3
-  * each Z copy's change against the X current it copies, as |gain| - 1 in percent
-  let e_zap = (abs((i(vzap) - $zap0)/ixa) - 1)*100
-  let e_zan = (abs((i(vzan) - $zan0)/ixa) - 1)*100
-  let e_zanc = (abs((i(vzanc) - $zanc0)/ixa) - 1)*100
-  let e_zbp = (abs((i(vzbp) - $zbp0)/ixb) - 1)*100
-  let e_zbn = (abs((i(vzbn) - $zbn0)/ixb) - 1)*100
-  let e_zbnc = (abs((i(vzbnc) - $zbnc0)/ixb) - 1)*100
-  let e_zbpc = (abs((i(vzbpc) - $zbpc0)/ixb) - 1)*100
+  * each Z copy's change against the X current it copies, as gain - 1 in percent; a + output sinks
+  * what X sinks, so its source current i(vz) runs against ix
+  let e_zap = (-(i(vzap) - $zap0)/ixa - 1)*100
+  let e_zan = ((i(vzan) - $zan0)/ixa - 1)*100
+  let e_zanc = ((i(vzanc) - $zanc0)/ixa - 1)*100
+  let e_zbp = (-(i(vzbp) - $zbp0)/ixb - 1)*100
+  let e_zbn = ((i(vzbn) - $zbn0)/ixb - 1)*100
+  let e_zbnc = ((i(vzbnc) - $zbnc0)/ixb - 1)*100
+  let e_zbpc = (-(i(vzbpc) - $zbpc0)/ixb - 1)*100
   let folds = vector(5)
   let folds[0] = abs(e_zan)
   let folds[1] = abs(e_zanc)
