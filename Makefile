@@ -5,7 +5,7 @@ PY := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/fdccii.toml
 TESTS ?= tests
 
-.PHONY: all views centroid rings sizing study gmid unit signoff pending test clean
+.PHONY: all views osdi centroid rings sizing study gmid unit proof signoff pending test clean
 
 all: views signoff
 
@@ -17,7 +17,13 @@ $(VENV)/stamp: requirements.txt
 
 SOURCES := $(shell find barnacle benches/primitives -name '*.py') barnacle/tech/sky130.yaml $(wildcard barnacle/sizing/tables/*.csv) $(CONFIGS)
 
-views: build/views.stamp
+views: build/views.stamp osdi
+
+osdi: build/osdi/fdccii_ideal.osdi
+
+build/osdi/%.osdi: models/%.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
 
 # built once for every check that reads the views
 build/views.stamp: $(VENV)/stamp $(SOURCES)
@@ -50,6 +56,10 @@ gmid: $(VENV)/stamp
 unit: $(VENV)/stamp
 	$(PY) -m pytest -q -p no:cacheprovider $(TESTS)
 
+# the ideal matrix in the Fig. 2, 3a and 3b connections against equations (2) to (7)
+proof: $(VENV)/stamp osdi
+	$(PY) -m barnacle.proof --out build/proof
+
 # each configuration runs whole, even after one fails
 signoff: views
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
@@ -60,7 +70,7 @@ pending:
 # every part runs, timed, even after one fails; the exit status tells
 test: $(VENV)/stamp
 	@status=0; \
-	for target in unit sizing centroid rings; do \
+	for target in unit sizing centroid rings proof; do \
 	  start=$$(date +%s); $(MAKE) --no-print-directory $$target || status=1; \
 	  echo "--- make $$target: $$(( $$(date +%s) - start )) s"; \
 	done; \

@@ -1,0 +1,1 @@
+"""Proof of the paper's filter equations on the ideal FDCCII matrix."""

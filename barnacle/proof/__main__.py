@@ -1,0 +1,5 @@
+import sys
+
+from barnacle.proof.run import main
+
+sys.exit(main())

@@ -19,7 +19,7 @@ still open.
 On a fresh machine, from the project's root:
 
     make          # build every view, then sign off each configuration
-    make test     # unit tests, sizing table, centroid and ring checks, every signoff run, then signoff/pending
+    make test     # unit tests, sizing table, centroid and ring checks, the proof, every signoff run, then signoff/pending
 
 Outside CI:
 
@@ -33,7 +33,8 @@ them.
 
 The project needs `signoff`, the sign-off command installed on the machine, with
 the tools it drives (Magic, Netgen, KLayout, ngspice) and the sky130A PDK under
-PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
+PDK_ROOT, and OpenVAF (`openvaf`) for the Verilog-A model of the ideal conveyor.
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on signoff/pending. The primitives
 configuration ends OPEN because signoff's lvs refuses a cell with no device,
 which a guard ring alone is (see signoff/pending). The FDCCII configuration
@@ -59,6 +60,9 @@ met on the schematic only.
 | barnacle/build.py | builds the cells of a configuration into build/ |
 | benches/primitives/ | the testbench generators and the decks they write |
 | benches/fdccii/ | the FDCCII benches: supply, zout, xport, gains, startup, modes, swing |
+| models/fdccii_ideal.va | the ideal FDCCII terminal matrix with every alpha and beta as a parameter, compiled into build/osdi/ |
+| barnacle/proof/ | equations (2) to (7) and their non-ideal forms, the proof decks' connections, and `make proof` |
+| benches/proof/ | the proof decks, their generator, and the search that found the Fig. 3a and 3b connections |
 
 Every shape is a laygo2 object: templates draw the kit layers directly, and the
 rows are placed on laygo2 PlacementGrids and routed on RoutingGrids with via1
@@ -68,7 +72,8 @@ klayout.db or Magic Tcl drawing.
 
 doc/primitives.md describes the layouts and their results, doc/fdccii_sizing.md
 the conveyor, its sizing and its results. doc/design_review.rst keeps the review of
-the plan and the runs that cover it.
+the plan and the runs that cover it. doc/proof.md is the proof of the paper's
+equations on the ideal conveyor.
 
 ## Build outputs
 
