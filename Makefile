@@ -2,10 +2,11 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CONFIGS := signoff/primitives.toml signoff/fdccii.toml
+CONFIGS := signoff/primitives.toml signoff/fdccii.toml signoff/biquad.toml
 TESTS ?= tests
+SAMPLES ?= 100
 
-.PHONY: all views osdi centroid rings sizing study gmid unit proof signoff pending test clean
+.PHONY: all views osdi centroid rings sizing study gmid mc unit proof signoff pending test clean
 
 all: views signoff
 
@@ -15,7 +16,7 @@ $(VENV)/stamp: requirements.txt
 	$(PY) -m pip install --quiet -r requirements.txt
 	touch $@
 
-SOURCES := $(shell find barnacle benches/primitives -name '*.py') barnacle/tech/sky130.yaml $(wildcard barnacle/sizing/tables/*.csv) $(CONFIGS)
+SOURCES := $(shell find barnacle benches/primitives -name '*.py') benches/biquad/ideal.toml barnacle/tech/sky130.yaml $(wildcard barnacle/sizing/tables/*.csv) $(CONFIGS)
 
 views: build/views.stamp osdi
 
@@ -30,6 +31,8 @@ build/views.stamp: $(VENV)/stamp $(SOURCES)
 	$(PY) -m barnacle.build signoff/primitives.toml --out build
 	$(PY) benches/primitives/generate.py signoff/primitives.toml build/benches/primitives
 	$(PY) -m barnacle.build signoff/fdccii.toml --out build
+	$(PY) -m barnacle.build signoff/biquad.toml --out build
+	$(PY) -m barnacle.build benches/biquad/ideal.toml --out build
 	touch $@
 
 # cells drawn in common centroid, and cells drawn with tap rings
@@ -52,6 +55,10 @@ study: $(VENV)/stamp
 # outside CI: regenerate the gm/ID tables (about a minute on 6 workers)
 gmid: $(VENV)/stamp
 	$(PY) -m barnacle.sizing.sweep --out barnacle/sizing/tables --jobs 6
+
+# outside CI: the biquad's Monte Carlo bench with SAMPLES samples at each 1.08 V corner
+mc:
+	signoff sim signoff/biquad.toml mc --schematic --samples $(SAMPLES)
 
 unit: $(VENV)/stamp
 	$(PY) -m pytest -q -p no:cacheprovider $(TESTS)

@@ -16,17 +16,29 @@ from barnacle.layout import gds
 
 def cells_of(config):
     """The cells of [library] cells."""
+    return list(read(config).get("library", {}).get("cells", []))
+
+
+def read(config):
     with open(config, "rb") as handle:
-        data = tomllib.load(handle)
-    return list(data.get("library", {}).get("cells", []))
+        return tomllib.load(handle)
 
 
-def build(name, out):
+def conveyor_of(config):
+    """[vars] conveyor: "ideal" builds the filter around the Verilog-A matrix, into spice/ideal/."""
+    value = read(config).get("vars", {}).get("conveyor", "transistor")
+    if value not in ("transistor", "ideal"):
+        raise primitives.ParameterError("conveyor", f"{value!r} is neither transistor nor ideal")
+    return value
+
+
+def build(name, out, conveyor="transistor"):
     if blocks.is_block(name):
         # a block's layout is not drawn yet, so only its schematic is written
-        spice_path = out / "spice" / f"{name}.spice"
+        folder = out / "spice" / ("ideal" if conveyor == "ideal" else "")
+        spice_path = folder / f"{name}.spice"
         spice_path.parent.mkdir(parents=True, exist_ok=True)
-        spice_path.write_text(blocks.schematic(name))
+        spice_path.write_text(blocks.schematic(name, ideal=conveyor == "ideal"))
         return None
     cell = primitives.from_name(name)
     gds_path = out / "gds" / f"{name}.gds"
@@ -64,7 +76,7 @@ def main(argv=None):
     for name in names:
         start = time.perf_counter()
         try:
-            build(name, out)
+            build(name, out, conveyor_of(args.config))
         except primitives.ParameterError as error:
             print(f"{name}: {error}", file=sys.stderr)
             return 1

@@ -17,13 +17,19 @@ def conveyor(name):
 
 
 def is_block(name):
-    return conveyor(name) is not None
+    return name == "biquad" or conveyor(name) is not None
 
 
-def schematic(name):
-    from barnacle.blocks import fdccii
+def schematic(name, ideal=False):
+    """The block's netlist; ideal puts the Verilog-A matrix in place of the conveyor, for the filter only."""
+    from barnacle.blocks import biquad, fdccii
 
+    if name == "biquad":
+        design = biquad.Filter()
+        return biquad.schematic(design.ideal() if ideal else design)
     design = conveyor(name)
     if design is None:
         raise ParameterError("name", f"{name!r} names no block")
+    if ideal:
+        raise ParameterError("conveyor", f"{name} has no ideal form; only the biquad has")
     return fdccii.schematic(design)

@@ -50,6 +50,8 @@ class Conveyor:
     fold_p: Mos = Mos(4, 2, 4)
     shift_r: tuple = (0.35, 13.585, 10)
     shift_c: tuple = (4, 15.65)
+    # X into the load cascode's source (units, plate side), or None
+    ahuja_c: tuple = None
     outputs: tuple = tuple(OUTPUTS)
     name: str = field(default="", compare=False)
 
@@ -150,6 +152,10 @@ def add_port(c, side, fold, add):
     add(bank_cell("p", c.load, [1, 1]), [m, "VDD", f"load_{side}1", f"load_{side}2", "VDD"], "load")
     add(bank_cell("p", c.cascode, [1]), ["cascode_bias", f"load_{side}1", m, "VDD"], "load cascode")
     add(bank_cell("p", c.cascode, [1]), ["cascode_bias", f"load_{side}2", gn, "VDD"], "load cascode")
+    # Ahuja capacitor: without it the X loop rings near 10 MHz under the filter's node capacitance
+    if c.ahuja_c:
+        units, size = c.ahuja_c
+        add(mim.name(units, size, size), [x, f"load_{side}2"], "compensation")
 
     # class-AB output: NMOS gates on the loop node, PMOS gates through the buffer
     plus = "ZAP" if side == "A" else "ZBP"

@@ -44,6 +44,8 @@ class Budget:
     out_l: float = 2.0
     pair_l: float = 4.0
     pair_gm_id: float = 19.5
+    # side of one MiM plate from X into the load cascode's source, um
+    ahuja: float = 8.0
 
 
 CANDIDATES = [
@@ -119,7 +121,8 @@ def size(budget):
     return Conveyor(tail_units=units(budget.tail, "tail"), follower_units=units(budget.follower, "follower"),
                     buffer_units=units(budget.buffer, "buffer"), iq_units=1, pair=Mos(pair_w, budget.pair_l, FINGERS),
                     nq_replica=nq_replica, servo_load=servo_load,
-                    nout=nout, pout=pout, iq_replica=replica, fold_n=nout, fold_p=pout, name=budget.name)
+                    nout=nout, pout=pout, iq_replica=replica, fold_n=nout, fold_p=pout,
+                    ahuja_c=(1, budget.ahuja) if budget.ahuja else None, name=budget.name)
 
 
 def chosen():
