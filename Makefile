@@ -6,7 +6,7 @@ CONFIGS := signoff/primitives.toml signoff/fdccii.toml signoff/biquad.toml
 TESTS ?= tests
 SAMPLES ?= 100
 
-.PHONY: all views osdi centroid rings sizing study gmid mc unit proof signoff pending test clean
+.PHONY: all views osdi conditions ideal centroid rings sizing study gmid mc unit proof signoff pending test clean
 
 all: views signoff
 
@@ -57,8 +57,19 @@ gmid: $(VENV)/stamp
 	$(PY) -m barnacle.sizing.sweep --out barnacle/sizing/tables --jobs 6
 
 # outside CI: the biquad's Monte Carlo bench with SAMPLES samples at each 1.08 V corner
-mc:
+mc: views
 	signoff sim signoff/biquad.toml mc --schematic --samples $(SAMPLES)
+
+# datasheet figures outside the rows: LP open, VCM through 100 Ohm, -10 uA and +10 uA of DC input
+conditions: views
+	signoff sim signoff/biquad.toml conditions --schematic --out build/signoff/biquad_conditions
+
+# the biquad's benches on the ideal matrix, and both beside each other (after signoff run signoff/biquad.toml)
+IDEAL_BENCHES := ac supply thd mc offset thd_mc conditions settle recover
+ideal: views
+	signoff sim benches/biquad/ideal.toml $(IDEAL_BENCHES) --schematic --out build/signoff/biquad_ideal
+	$(PY) benches/biquad/side_by_side.py build/signoff/biquad build/signoff/biquad_ideal --out build/biquad_ideal.md
+	@cat build/biquad_ideal.md
 
 unit: $(VENV)/stamp
 	$(PY) -m pytest -q -p no:cacheprovider $(TESTS)
@@ -86,6 +97,10 @@ test: $(VENV)/stamp
 	  echo "--- signoff run $$config: $$(( $$(date +%s) - start )) s"; \
 	  table=build/signoff/$$(basename $$config .toml)/spec/table.md; \
 	  if [ -f $$table ]; then echo "$$table:"; cat $$table; fi; \
+	done; \
+	for target in conditions ideal; do \
+	  start=$$(date +%s); $(MAKE) --no-print-directory $$target || status=1; \
+	  echo "--- make $$target: $$(( $$(date +%s) - start )) s"; \
 	done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

@@ -19,7 +19,7 @@ Xc c1 0 c2 0 0 mim_8x8_w24p85_l24p85_ring
 
 .control
 set num_threads=1
-* straight to the transient operating point: gmin stepping drives the resistor bodies out of range
+* straight to the transient operating point, as the mc bench does
 optran 0 0 0 100n 10u 0
 
 * passives at f0

@@ -10,9 +10,10 @@ The primitive library is built: the lvt current mirror, device bank and
 differential pair, the native follower, the res_xhigh_po and MiM arrays and the
 two guard rings, each with its GDS, SPICE subcircuit and centroid list, and the
 checks that read their GDS. The FDCCII is built as a schematic from the
-primitives, sized by code from gm/ID tables, and measured at every corner. Its
-layout and the filter are not built yet. signoff/pending lists everything that is
-still open.
+primitives, sized by code from gm/ID tables, and measured at every corner. The
+Fig. 2 biquad is built as a schematic around it and measured on every bench at
+every corner, with the Monte Carlo run. No layout of the FDCCII or the filter is
+drawn yet. signoff/pending lists everything that is still open.
 
 ## Set-up
 
@@ -26,6 +27,7 @@ Outside CI:
     make sizing   # the sizing candidates' estimates, from the committed gm/ID tables
     make study    # every candidate through the FDCCII benches, with 40 samples at ss 1.08 V
     make gmid     # regenerate the gm/ID tables
+    make mc SAMPLES=200   # the biquad's Monte Carlo bench with more samples at the 1.08 V corners
 
 The Makefile makes its own venv (.venv) from requirements.txt. laygo2 imports
 numpy, matplotlib and PyYAML without declaring them, so the requirements name
@@ -38,8 +40,9 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on signoff/pending. The primitives
 configuration ends OPEN because signoff's lvs refuses a cell with no device,
 which a guard ring alone is (see signoff/pending). The FDCCII configuration
-(signoff/fdccii.toml) ends OPEN because its layout is not drawn, so its rows are
-met on the schematic only.
+(signoff/fdccii.toml) and the biquad configuration (signoff/biquad.toml) end
+OPEN because their layouts are not drawn, so their rows are measured on the
+schematic only, and several of the biquad's rows are missed (doc/biquad.md).
 
 ## Library
 
@@ -54,12 +57,14 @@ met on the schematic only.
 | barnacle/layout/gds.py | flat GDS through klayout.db, pins labelled on metal |
 | barnacle/primitives/ | one module a primitive (mirror, bank, pair, follower, resistor, mim, ring): parameter checks, drawing, SPICE, centroids, cell names |
 | barnacle/blocks/fdccii.py | the FDCCII netlist from the primitives, for any set of Z outputs |
+| barnacle/blocks/biquad.py | the Fig. 2 biquad netlist, with the transistor conveyor or the ideal matrix |
 | barnacle/sizing/ | gm/ID sweep and tables, sizing of the conveyor from its budget, the study of the candidates |
 | barnacle/checks/centroid.py | centroid coincidence of matched MOS gates, resistor bars and MiM plates, read from the GDS |
 | barnacle/checks/rings.py | guard-ring closure, read from the GDS |
 | barnacle/build.py | builds the cells of a configuration into build/ |
 | benches/primitives/ | the testbench generators and the decks they write |
 | benches/fdccii/ | the FDCCII benches: supply, zout, xport, gains, startup, modes, swing |
+| benches/biquad/ | the biquad benches (ac, thd, supply, zout, mc, offset, conditions, settle, recover, pm), ideal.toml for the same benches on the ideal matrix, and side_by_side.py for the table of both |
 | models/fdccii_ideal.va | the ideal FDCCII terminal matrix with every alpha and beta as a parameter, compiled into build/osdi/ |
 | barnacle/proof/ | equations (2) to (7) and their non-ideal forms, the proof decks' connections, and `make proof` |
 | benches/proof/ | the proof decks, their generator, and the search that found the Fig. 3a and 3b connections |
@@ -73,14 +78,15 @@ klayout.db or Magic Tcl drawing.
 doc/primitives.md describes the layouts and their results, doc/fdccii_sizing.md
 the conveyor, its sizing and its results. doc/design_review.rst keeps the review of
 the plan and the runs that cover it. doc/proof.md is the proof of the paper's
-equations on the ideal conveyor.
+equations on the ideal conveyor, and doc/biquad.md the filter and its results.
 
 ## Build outputs
 
 | path | content |
 |---|---|
 | build/gds/CELL.gds | layout |
-| build/spice/CELL.spice | schematic subcircuit (fdccii.spice: the whole conveyor) |
+| build/spice/CELL.spice | schematic subcircuit (fdccii.spice: the whole conveyor, biquad.spice: the filter) |
+| build/spice/ideal/biquad.spice | the filter around the Verilog-A matrix, for benches/biquad/ideal.toml |
 | build/centroids/CELL.json | the generator's own device centroids |
 | build/benches/primitives/*.sp | testbenches, compared with the committed benches/primitives/*.sp by signoff |
 | build/centroid.json, build/rings.json | results of the centroid and ring checks |
