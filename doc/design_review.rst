@@ -34,8 +34,12 @@ Findings of the first review
        xport bench measures Z_X of 1732 to 2169 Ohm (L_X 173 to 217 uH, real
        part -79 to +60 Ohm) at the six corners (`signoff run
        signoff/fdccii.toml`). The 300 Ohm budget rows zx_a and zx_b are missed,
-       with three attempts in the FDCCII document. Step 4: the lead capacitor
-       and the ac bench. Not built yet.
+       with three attempts in the FDCCII document. Step 4, run: lead capacitors
+       across R1 and R2 (0.96 and 1.95 pF, and 1.5 and 2.5 pF) ring with the X
+       loop near 10 MHz, so the biquad takes leads in series with C1 and C2,
+       2 pF on node a and a 133 fF Ahuja capacitor in each port instead. The ac
+       bench gives f0_ratio 0.989 to 1.011 and Q 0.974 to 1.045 at the six
+       corners (`signoff run signoff/biquad.toml`, the biquad document).
    * - 2
      - With followers on the Y inputs only, every beta is about 0.84 (native device,
        10/0.5, 1 uA) and the pair tails lose their headroom at ss 1.08 V. f0_ratio
@@ -65,7 +69,7 @@ Findings of the first review
      - Step 3, run: the gains bench prints the phase of each alpha and beta at
        f0. The "+" copies lead by 0.06 degrees, the folds lag 5.1 to 7.8
        degrees (ZBPC 9.5 to 10.7), and beta lags 10.0 to 13.3 degrees. Step 7:
-       (9a) and (9b) predict f0 and Q within 3 %. Not built yet.
+       (9a) and (9b) predict f0 and Q within 3 %. Not built yet (proof:alpha_beta).
    * - 4
      - The mismatch budget was too small for the PDK's A_VT (5.46 mV um n lvt,
        10.89 mV um p lvt). 40 seeds gave 2.0 % and 3.7 % copy sigma, and tail ratios
@@ -75,8 +79,13 @@ Findings of the first review
        budget, and BP THD over 40 samples as a stretch row.
      - Step 3, run: 40 samples at ss 1.08 V (`make study`) give alpha sigma of
        1.8 % and 2.1 % on the "+" outputs and 2.8 % and 2.9 % on the "-"
-       outputs, so the "-" outputs miss the 2.0 % budget. Steps 4 and 6: the
-       mc and thd_bp_mc rows. Not built yet. The common-centroid layouts these sigmas
+       outputs, so the "-" outputs miss the 2.0 % budget. Step 4, run: the mc
+       row gives 34, 28 and 31 of 40 at tt, ss and ff 1.08 V, and thd_bp_mc
+       4.1 % to 11.9 % (`signoff run signoff/biquad.toml`). Q spreads 6.6 to
+       7.6 %, because the beta phases spread 1.2 and 1.7 degrees with the
+       class-AB current as well as alpha's 2.9 %. Three attempts are in the
+       biquad document, and the row is open as biquad:spec:mc_f0_q. Step 6:
+       the same rows after extraction. The common-centroid layouts these sigmas
        assume are held by the centroid check on every swept mirror, pair,
        two-resistor array and MiM pair (`make centroid`, run by `make test`),
        and their systematic match by the mirror_ratio, pair_offset,
@@ -93,15 +102,19 @@ Findings of the first review
        full conveyor gives 0.194 V there, 6 mV under the floor. Every Z
        output measures 1.70 MOhm or more at the six corners (zout bench), so
        ZANC and ZBNC miss the 2 MOhm each that the fix asks for, and the HP
-       tap will be about 0.85 MOhm. Step 4: thd at every corner and zout_hp.
-       Not built yet.
+       tap will be about 0.85 MOhm. Step 4, run: zout_hp is 0.833 to 0.885
+       MOhm and thd_bp 7.1 % to 15.3 % at the six corners, both open
+       (biquad:spec:zout_hp, biquad:spec:thd_bp).
    * - 6
      - Capacitance at IN lowers Q (0.90 at 1.11 pF) and forms the XA loop's second
        pole with R1.
      - medium
      - Every bench carries 0.5 pF at IN. The datasheet sends larger sources to the
        next release's current buffer.
-     - Step 4: every biquad bench. Not built yet.
+     - Step 4, run: every biquad bench carries 0.5 pF at IN. With the ideal
+       matrix Q is 0.952 (doc/biquad_ideal.md). With the conveyor and LP open,
+       port A has -45 to -37 degrees of margin and limit-cycles (biquad:spec:pm,
+       settle and ringing_open). The datasheet is not written yet.
    * - 7
      - One class-AB transistor 30 % wider gives alpha about 1.15 and f0 +7.2 %,
        which an f0_ratio of 0.95 to 0.97 still passes, so the fault can be missed.
@@ -109,7 +122,10 @@ Findings of the first review
      - The planted fault widens both halves of the ZA- output (alpha 1.3, f0 about
        +14 %). The one-transistor case is kept and listed as a miss where it is not
        caught.
-     - Step 5: [[fault]] entries. Not built yet.
+     - Step 4, run on the schematic: faults z_widened (both halves, f0_ratio
+       1.09 to 1.13) and z_widened_one (PMOS half, f0_ratio up to 6.9 where
+       the filter breaks) are both caught by f0_ratio (`signoff run
+       signoff/biquad.toml`, faults). Step 5: the same patches on the layout.
    * - 8
      - With LP open, node b has no DC feedback and a 28 nA ZB+ error ramps it to a
        rail in about 0.2 ms.
@@ -118,8 +134,10 @@ Findings of the first review
        open.
      - Step 2, done for the part: res_w0p35_l13p585_s10_n1 draws the 1 MOhm
        resistor, held to the kit's nominal by the resistor_error row at every
-       corner. Step 4: conditions bench. Step 6: the resistor in the layout.
-       Not built yet.
+       corner. Step 4, run: the biquad holds LP with res_w0p35_l13p5_s10_n1
+       (about 1 MOhm), and the conditions bench (`make conditions`) finds the
+       filter biased with LP open, but port A limit-cycles there (the biquad
+       document, Conditions). Step 6: the resistor in the layout.
    * - 9
      - A NAME:* pending row hides a regression once its first item passes.
      - medium
@@ -169,9 +187,11 @@ for the step that builds the block, and its rows stand in signoff/pending.
        with (Y4,Y1). In Fig. 2 each pair then sees no difference and the tail
        ratios drop out of Q. A power-up and overload-recovery transient bench joins
        the biquad's rows.
-     - Step 3: the FDCCII generator. Step 4: the recovery bench (supply ramp
-       and a 50 uA input pulse, nodes a and b back within 20 mV). Open as
-       biquad:spec:recover.
+     - Step 3: the FDCCII generator. Step 4, run: the recovery bench recovers
+       from the supply ramp and an outward pulse, but a 50 uA pulse into IN
+       leaves node a at 1.15 V and node b at 1.04 V at tt and ff 1.2 V (562 mV),
+       a latched state that this grouping was meant to remove. Open as
+       biquad:spec:recover, with loop_lock as a guard at the operating point.
    * - 2
      - No bench sees an X loop oscillate. With L_X of 30 uH, R1 of 10 kOhm and
        0.5 pF at IN, the XA loop has about 42 degrees of margin from the load pole
@@ -182,9 +202,10 @@ for the step that builds the block, and its rows stand in signoff/pending.
      - A binding row at every corner for the phase margin of both X loops, and a
        current step at IN that must settle, with LP held and open and with 0 and
        0.5 pF at IN.
-     - Steps 3 and 4: the stability bench (phase margin of at least 45 degrees,
-       a 10 uA step with LP held and a 0.2 uA step with LP open). Open as
-       biquad:spec:pm and biquad:spec:settle.
+     - Step 4, run: the settle bench settles with LP held in 1.0 to 1.4 us, and
+       with LP open port A limit-cycles at about 0.6 V; the pm bench gives
+       -45 to -37 degrees there (port B 55 to 68). Open as biquad:spec:pm,
+       settle and ringing_open.
    * - 3
      - Nothing limits the gain or shape of the BP and HP outputs. If the generator
        leaves ZBNC off the HP net, HP carries HP + BP (1.41 at f0 instead of 1) and
@@ -196,8 +217,11 @@ for the step that builds the block, and its rows stand in signoff/pending.
        at f0/100, BP gain at f0 and HP gain at 2 f0 (each within 5 %), and HP
        rejection at f0/10 (at most 0.02). The two cases become planted faults of
        the biquad.
-     - Step 4: ac bench. Open as biquad:spec:lp_gain, bp_gain, hp_gain and
-       hp_rejection.
+     - Step 4, run: lp_gain 0.988 and hp_rejection 0.012 are met, bp_gain
+       (1.06 to 1.18) and hp_gain (1.24 to 1.36) are missed because the
+       integrator leads lift node a at and above f0. The zbnc_off fault is
+       caught by hp_rejection (0.10); zbpc_small reads bp_gain 0.75 to 0.87 but
+       can't be caught while bp_gain fails without it (biquad:faults:zbpc_small).
 
 Findings of the third review
 ----------------------------
@@ -215,22 +239,24 @@ Findings of the third review
      - LP at 10 f0 and HP at 5 f0 are set by Z_X, not by the filter.
      - high
      - HP gain taken at 2 f0, lp_rejection a stretch row.
-     - Step 4: ac rows. Not built yet. The conveyor's L_X of 173 to 217 uH
-       is above the 100 uH up to which the HP gain at 2 f0 holds, so the lead
-       capacitor must cancel it.
+     - Step 4, run: lp_rejection is 1.08 to 1.23 (stretch) and hp_gain at
+       2 f0 1.24 to 1.36, missed (the biquad document).
    * - 15
      - The open-LP step can never settle at 10 uA.
      - high
      - Open-LP step of 0.2 uA judged by V(XA) - V(b).
-     - Step 4: stability bench, open as biquad:spec:settle. Not built yet.
+     - Step 4, run: the open-LP step of 0.2 uA is judged by V(IN) - V(b) in
+       the settle bench; it does not settle because port A limit-cycles.
+       Open as biquad:spec:settle.
    * - 16
      - The lead of C_IN and the f0 items overran their allocations.
      - high
      - Lead across R1 sized L_X / R1^2 - C_IN, which needs L_X of at least
        50 uH on port A.
      - Step 3, run: the xport bench gives L_X of 173 to 217 uH, so the lead is
-       about 1.3 pF across R1 and 1.8 pF across R2. Step 4: the ac bench.
-       Not built yet.
+       about 1.3 pF across R1 and 1.8 pF across R2. Step 4, run: those
+       capacitors ring with the X loop, so the lead went into the integrators
+       (the biquad document, Compensation).
    * - 17
      - Copies with 3.5 % halves miss both mismatch rows.
      - high
