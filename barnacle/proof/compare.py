@@ -1,10 +1,11 @@
 """Reading ngspice's ac output and holding it against an equation, point by point."""
 
 import math
-import re
 from dataclasses import dataclass
 
 import numpy as np
+
+from barnacle import ngspice_log
 
 MAGNITUDE_LIMIT = 0.005
 # an error vector of 0.5 % of the response, at right angles to it, turns the phase by this much
@@ -12,16 +13,7 @@ PHASE_LIMIT_DEG = math.degrees(math.atan(MAGNITUDE_LIMIT))
 POLE_LIMIT = 0.005
 GRID_TOLERANCE = 1e-9
 
-# every line of a clean ngspice -b log matches one of these
-CLEAN_LOG = (
-    r"",
-    r"Note: No compatibility mode selected!",
-    r"Circuit: \* .*",
-    r"Doing analysis at TEMP = [-0-9.]+ and TNOM = [-0-9.]+",
-    r"Using SPARSE 1\.3 as Direct Linear Solver",
-    r"No\. of Data Rows : \d+",
-    r"Note: Simulation executed from \.control section",
-)
+CLEAN_LOG = ngspice_log.CLEAN
 
 
 class ProofError(RuntimeError):
@@ -29,18 +21,7 @@ class ProofError(RuntimeError):
 
 
 def check_log(log, returncode, rows, runs):
-    if returncode != 0:
-        raise ProofError(f"ngspice exited with status {returncode}")
-    counts = []
-    for line in log.splitlines():
-        line = line.replace("\r", "").strip()
-        if not any(re.fullmatch(pattern, line) for pattern in CLEAN_LOG):
-            raise ProofError(f"ngspice said: {line}")
-        match = re.fullmatch(r"No\. of Data Rows : (\d+)", line)
-        if match:
-            counts.append(int(match.group(1)))
-    if counts != [rows] * runs:
-        raise ProofError(f"ngspice reported data rows {counts}, expected {[rows] * runs}")
+    ngspice_log.check(log, returncode, [rows] * runs, CLEAN_LOG, ProofError)
 
 
 def read_response(path, vector, frequencies):

@@ -90,7 +90,10 @@ FIG3A_RESPONSES = {
 
 def equation_4(s, p):
     """(4) with the constant term of its denominator as 2 G1 G2, which (5a) and Tab. 3 give."""
-    d = s**2 * p.c1 * p.c2 + s * p.c1 * p.g2 + 2 * p.g1 * p.g2
+    return _equation_4(s, p, s**2 * p.c1 * p.c2 + s * p.c1 * p.g2 + 2 * p.g1 * p.g2)
+
+
+def _equation_4(s, p, d):
     numerators = {
         "I1": -s * p.c2 * p.g2,
         "I2": -s * p.c2 * p.g2,
@@ -115,16 +118,7 @@ def equation_11(p, gains):
 
 def fig3a_nonideal(s, p, gains):
     """Tab. 3 for Fig. 3a, with alpha_bp in place of alpha_bn in the s term of D."""
-    b1, _, b3, b4 = _betas(gains)
-    an, bp, bn = gains["alpha_an"], gains["alpha_bp"], gains["alpha_bn"]
-    d = s**2 * p.c1 * p.c2 + s * p.c1 * p.g2 * bp * b1 + p.g1 * p.g2 * an * bp * b4 * (b1 + b3)
-    numerators = {
-        "I1": -s * b4 * p.c2 * p.g2 * bn,
-        "I2": -s * an * b4 * p.c2 * p.g2 * bn,
-        "I3": s**2 * p.c1 * p.c2 * bn,
-        "I4": s * b1 * p.c1 * p.g2 * bn + p.g1 * p.g2 * an * bn * b4 * (b1 + b3),
-    }
-    return _responses(d, numerators, FIG3A_RESPONSES)
+    return _fig3a(s, p, gains, gains["alpha_bp"])
 
 
 # Fig. 3b: inputs I1 to I3, output the ZB- copy ZBNC
@@ -165,21 +159,18 @@ def fig3b_nonideal(s, p, gains):
 # the printed forms that the proof does not use, to show how far they are from the runs
 def equation_4_printed(s, p):
     """(4) as printed, its denominator s^2 C1 C2 + s C1 G2 + s C1 G2."""
-    d = s**2 * p.c1 * p.c2 + s * p.c1 * p.g2 + s * p.c1 * p.g2
-    numerators = {
-        "I1": -s * p.c2 * p.g2,
-        "I2": -s * p.c2 * p.g2,
-        "I3": s**2 * p.c1 * p.c2,
-        "I4": s * p.c1 * p.g2 + 2 * p.g1 * p.g2,
-    }
-    return _responses(d, numerators, FIG3A_RESPONSES)
+    return _equation_4(s, p, s**2 * p.c1 * p.c2 + s * p.c1 * p.g2 + s * p.c1 * p.g2)
 
 
 def fig3a_printed(s, p, gains):
     """Tab. 3 for Fig. 3a as printed, alpha_bn in the s term of D."""
+    return _fig3a(s, p, gains, gains["alpha_bn"])
+
+
+def _fig3a(s, p, gains, damping):
     b1, _, b3, b4 = _betas(gains)
     an, bp, bn = gains["alpha_an"], gains["alpha_bp"], gains["alpha_bn"]
-    d = s**2 * p.c1 * p.c2 + s * p.c1 * p.g2 * bn * b1 + p.g1 * p.g2 * an * bp * b4 * (b1 + b3)
+    d = s**2 * p.c1 * p.c2 + s * p.c1 * p.g2 * damping * b1 + p.g1 * p.g2 * an * bp * b4 * (b1 + b3)
     numerators = {
         "I1": -s * b4 * p.c2 * p.g2 * bn,
         "I2": -s * an * b4 * p.c2 * p.g2 * bn,

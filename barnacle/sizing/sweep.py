@@ -12,6 +12,7 @@ from dataclasses import dataclass
 from multiprocessing import Pool
 from pathlib import Path
 
+from barnacle import ngspice_log
 from barnacle.sizing.table import COLUMNS, corner_name, number_text, table_name
 
 
@@ -48,17 +49,8 @@ SWEEP_STEP_MV = 5
 # BSIM4 operating-point parameters read from the instance inside the kit's subcircuit
 PARAMETERS = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo")
 
-# every line of a clean ngspice -b log matches one of these
-CLEAN_LOG = (
-    r"",
-    r"Note: No compatibility mode selected!",
-    r"Circuit: \* .*",
-    r"Doing analysis at TEMP = [-0-9.]+ and TNOM = [-0-9.]+",
-    r"Using SPARSE 1\.3 as Direct Linear Solver",
-    r"Reference value : +[-+0-9.e]+",
-    r"No\. of Data Rows : \d+",
-    r"Note: Simulation executed from \.control section",
-)
+# the operating point prints its reference values too
+CLEAN_LOG = ngspice_log.CLEAN + (r"Reference value : +[-+0-9.e]+",)
 
 NOTE = ("id, gm, gds, gmb, cgg, cgs and cgd are per um of W, and cgg, cgs and cgd include overlap. "
         "For a pfet every voltage is a magnitude (vgs is VSG, vds is VSD, vsb is VBS, and vth and vdsat "
@@ -159,18 +151,7 @@ def deck(device, process, vdd, temp, library):
 
 
 def check_log(log, returncode, rows):
-    if returncode != 0:
-        raise SweepError(f"ngspice exited with status {returncode}")
-    counts = []
-    for line in log.splitlines():
-        line = line.replace("\r", "").strip()
-        if not any(re.fullmatch(pattern, line) for pattern in CLEAN_LOG):
-            raise SweepError(f"ngspice said: {line}")
-        match = re.fullmatch(r"No\. of Data Rows : (\d+)", line)
-        if match:
-            counts.append(int(match.group(1)))
-    if counts != [rows]:
-        raise SweepError(f"ngspice reported data rows {counts}, expected [{rows}]")
+    ngspice_log.check(log, returncode, [rows], CLEAN_LOG, SweepError)
 
 
 def read_output(path, device, index, sweep_mv):
