@@ -106,6 +106,16 @@ The real part of Z_X is -79 to +60 Ohm, so the port is almost purely inductive,
 and the lead capacitor across R1 and R2 in the biquad (about L_X / R^2 = 1.8 pF,
 less C_IN on port A) is the lever left for the f0 and Q budgets.
 
+The figures above were measured before each port got its Ahuja capacitor
+(133 fF from X into the load cascode's source), which the biquad needs to keep
+its X loops from ringing near 10 MHz (the biquad document, Compensation). The
+run after it (`signoff run signoff/fdccii.toml` on this change) gives Z_X of
+1740 to 2174 Ohm, alpha_an 0.9809 to 1.0154, alpha_bn 0.9788 to 1.0123, beta1
+0.9705 to 0.9994, the same misses, and every binding row still met on the
+schematic. At f0 the capacitor adds about 3 degrees of beta lag and a real part
+of about +200 Ohm to Z_X, and at 10 MHz it takes the real part of Z_X from
+-9.5 kOhm to about -1.9 kOhm (port B, tt 1.2 V).
+
 ## Mismatch
 
 40 samples at ss 1.08 V, fixed seeds, from `make study` (attempt 1):
