@@ -66,9 +66,13 @@ crosses over near 9 MHz, where the PMOS half of the class-AB output has its
 buffer pole, and Z_X has a real part of -2.3 kOhm at 5 MHz and -9.5 kOhm at
 10 MHz (port B, tt 1.2 V). A capacitor of 1 pF to 2.5 pF on the port rings
 with that, so the BP tap peaked at 8 to 10 MHz and the ac bench read f0 at 2.4
-to 4 times the design value. The Ahuja capacitor takes the real part at 10 MHz
-to -0.9 kOhm to -1.9 kOhm at the price of about 3 degrees more beta lag, and the
-leads on the integrators load no X port, so the biquad uses those.
+to 4 times the design value. The leads on the integrators load no X port, so
+the biquad uses those. An Ahuja capacitor of 590 fF takes the real part of Z_X
+at 10 MHz to -1.1 kOhm (port A) and -1.9 kOhm (port B), but it adds about 12
+degrees of beta lag, and the larger leads that this needs make Q more sensitive
+to mismatch (attempt B below). The kept 133 fF adds 3.5 degrees and moves port
+B's real part at 10 MHz only to -8.6 kOhm, yet it brings the biquad's LP peak
+near 10 MHz down from 2.6 to 1.4 (tt 1.2 V, with the leads).
 
 ## Results on the schematic
 

@@ -112,9 +112,10 @@ its X loops from ringing near 10 MHz (the biquad document, Compensation). The
 run after it (`signoff run signoff/fdccii.toml` on this change) gives Z_X of
 1740 to 2174 Ohm, alpha_an 0.9809 to 1.0154, alpha_bn 0.9788 to 1.0123, beta1
 0.9705 to 0.9994, the same misses, and every binding row still met on the
-schematic. At f0 the capacitor adds about 3 degrees of beta lag and a real part
-of about +200 Ohm to Z_X, and at 10 MHz it takes the real part of Z_X from
--9.5 kOhm to about -1.9 kOhm (port B, tt 1.2 V).
+schematic. At f0 the capacitor adds about 3.5 degrees of beta lag, and at
+10 MHz it moves the real part of port B's Z_X only from -9.5 kOhm to -8.6 kOhm
+(tt 1.2 V). 590 fF would take it to -1.9 kOhm, at about 12 degrees more beta
+lag.
 
 ## Mismatch
 
