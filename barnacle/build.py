@@ -76,7 +76,9 @@ def main(argv=None):
     for name in names:
         start = time.perf_counter()
         try:
-            build(name, out, conveyor_of(args.config))
+            # only a block reads the configuration's conveyor, so a primitive builds with any config name
+            conveyor = conveyor_of(args.config) if blocks.is_block(name) else "transistor"
+            build(name, out, conveyor)
         except primitives.ParameterError as error:
             print(f"{name}: {error}", file=sys.stderr)
             return 1
