@@ -70,6 +70,9 @@ echo f0_mhz = $&f0_mhz
 echo f0_ratio = $&f0_ratio
 echo q = $&q
 echo bp_gain = $&bp_peak
+* for the Monte Carlo row, which runs this deck as its mc bench
+let f0_q_pass = (f0_ratio ge 0.95) & (f0_ratio le 1.05) & (q ge 0.9) & (q le 1.1)
+echo f0_q_pass = $&f0_q_pass
 
 * gains at f0/100, f0/10, 2 f0 and 10 f0 against equation (2)
 let fl = $f_ideal/100
