@@ -5,8 +5,9 @@ PY := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/fdccii.toml signoff/biquad.toml
 TESTS ?= tests
 SAMPLES ?= 100
+CPUTIME := $(PY) -m barnacle.cputime --budget benches/cpu_budget.toml
 
-.PHONY: all views osdi conditions ideal centroid rings sizing study gmid mc unit proof signoff pending test clean
+.PHONY: all views osdi conditions ideal centroid rings sizing study gmid mc unit proof signoff cputime pending test clean
 
 all: views signoff
 
@@ -78,9 +79,19 @@ unit: $(VENV)/stamp
 proof: $(VENV)/stamp osdi
 	$(PY) -m barnacle.proof --out build/proof
 
-# each configuration runs whole, even after one fails
+# each configuration runs whole, even after one fails, and then its CPU time table
 signoff: views
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	  $(CPUTIME) build/signoff/$$(basename $$config .toml) || status=1; \
+	done; exit $$status
+
+# the CPU time of each bench in the last signoff run of every configuration
+cputime: $(VENV)/stamp
+	@status=0; for config in $(CONFIGS); do \
+	  echo "build/signoff/$$(basename $$config .toml):"; \
+	  $(CPUTIME) build/signoff/$$(basename $$config .toml) || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
@@ -97,6 +108,8 @@ test: $(VENV)/stamp
 	  echo "--- signoff run $$config: $$(( $$(date +%s) - start )) s"; \
 	  table=build/signoff/$$(basename $$config .toml)/spec/table.md; \
 	  if [ -f $$table ]; then echo "$$table:"; cat $$table; fi; \
+	  echo "CPU time of build/signoff/$$(basename $$config .toml):"; \
+	  $(CPUTIME) build/signoff/$$(basename $$config .toml) || status=1; \
 	done; \
 	for target in conditions ideal; do \
 	  start=$$(date +%s); $(MAKE) --no-print-directory $$target || status=1; \

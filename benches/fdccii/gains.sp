@@ -103,5 +103,8 @@ let m = mag(g)
 let p = 180/pi*cph(g)
 echo beta4 = $&m
 echo beta4_deg = $&p
+* CPU time of this run, for the bench table (ngspice's rusage gives elapsed time only)
+rusage totalcputime
+shell cat /proc/$$/stat
 .endc
 .end

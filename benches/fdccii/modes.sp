@@ -143,5 +143,8 @@ if e > worst
   let worst = e
 end
 echo restart_error_mv = $&worst
+* CPU time of this run, for the bench table (ngspice's rusage gives elapsed time only)
+rusage totalcputime
+shell cat /proc/$$/stat
 .endc
 .end

@@ -140,5 +140,8 @@ if e > worst
   let worst = e
 end
 echo startup_error_mv = $&worst
+* CPU time of this run, for the bench table (ngspice's rusage gives elapsed time only)
+rusage totalcputime
+shell cat /proc/$$/stat
 .endc
 .end

@@ -13,5 +13,8 @@ let offset_a = (v(xa) - v(vcm))*1e3
 let offset_b = (v(xb) - v(vcm))*1e3
 echo x_offset_a_mv = $&offset_a
 echo x_offset_b_mv = $&offset_b
+* CPU time of this run, for the bench table (ngspice's rusage gives elapsed time only)
+rusage totalcputime
+shell cat /proc/$$/stat
 .endc
 .end

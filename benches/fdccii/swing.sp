@@ -81,5 +81,8 @@ foreach peak 14.1e-6 -14.1e-6
     echo source_pmos_gate_v = $&gp
   end
 end
+* CPU time of this run, for the bench table (ngspice's rusage gives elapsed time only)
+rusage totalcputime
+shell cat /proc/$$/stat
 .endc
 .end

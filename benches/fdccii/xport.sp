@@ -30,5 +30,8 @@ echo zx_b_ohm = $&zmag
 echo zx_b_real_ohm = $&zre
 echo lx_b_uh = $&lx
 alter @ixb[acmag] = 0
+* CPU time of this run, for the bench table (ngspice's rusage gives elapsed time only)
+rusage totalcputime
+shell cat /proc/$$/stat
 .endc
 .end

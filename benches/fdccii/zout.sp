@@ -55,5 +55,8 @@ ac lin 1 100k 100k
 let z = 1/mag(i(vzbnc))/1e6
 echo zout_zbnc_mohm = $&z
 alter @vzbnc[acmag] = 0
+* CPU time of this run, for the bench table (ngspice's rusage gives elapsed time only)
+rusage totalcputime
+shell cat /proc/$$/stat
 .endc
 .end

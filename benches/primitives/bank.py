@@ -1,5 +1,7 @@
 """Bank testbench deck: G from an outside diode at 2 uA a unit, every drain held at VDD/2, each copy against D1."""
 
+from barnacle.cputime import CONTROL_LINES
+
 PRIMITIVE = "bank"
 IREF = "2u"
 DEVICE = {"n": "sky130_fd_pr__nfet_01v8_lvt", "p": "sky130_fd_pr__pfet_01v8_lvt"}
@@ -46,5 +48,5 @@ def deck(cells):
         lines.append(f"let err = abs({ratio} / {expected} - 1) * 100")
         lines.append("echo ratio_error_pct = $&err")
         lines.append(f"echo ratio_error_pct_{label} = $&err")
-    lines += [".endc", ".end"]
+    lines += [*CONTROL_LINES, ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -1,5 +1,7 @@
 """Follower testbench deck: 1 uA through each load, IN at VDD/2, level shift and low-frequency gain."""
 
+from barnacle.cputime import CONTROL_LINES
+
 PRIMITIVE = "follower"
 IBIAS = "1u"
 LOAD = "sky130_fd_pr__nfet_01v8_lvt"
@@ -31,5 +33,5 @@ def deck(cells):
         lines.append(f"let gain = mag(v(o{number}))")
         lines.append("echo gain = $&gain")
         lines.append(f"echo gain_{name} = $&gain")
-    lines += [".endc", ".end"]
+    lines += [*CONTROL_LINES, ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -1,5 +1,6 @@
 """MiM testbench deck: capacitance of every top plate at f0 with the other nets at AC ground."""
 
+from barnacle.cputime import CONTROL_LINES
 from barnacle.primitives.mim import capacitance_ff
 
 PRIMITIVE = "mim"
@@ -39,5 +40,5 @@ def deck(cells):
             lines.append(f"let err = abs(c{number}_0 / c{number}_1 - 1) * 100")
             lines.append("echo ratio_error_pct = $&err")
             lines.append(f"echo ratio_error_pct_{name} = $&err")
-    lines += [".endc", ".end"]
+    lines += [*CONTROL_LINES, ".endc", ".end"]
     return "\n".join(lines) + "\n"

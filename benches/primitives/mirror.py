@@ -1,5 +1,7 @@
 """Mirror testbench deck: 2 uA into each diode, every output held at the diode's voltage."""
 
+from barnacle.cputime import CONTROL_LINES
+
 PRIMITIVE = "mirror"
 IREF = "2u"
 
@@ -33,5 +35,5 @@ def deck(cells):
         lines.append(f"let err = abs({current} / ({expected}) - 1) * 100")
         lines.append("echo ratio_error_pct = $&err")
         lines.append(f"echo ratio_error_pct_{label} = $&err")
-    lines += [".endc", ".end"]
+    lines += [*CONTROL_LINES, ".endc", ".end"]
     return "\n".join(lines) + "\n"

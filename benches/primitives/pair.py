@@ -1,5 +1,7 @@
 """Pair testbench deck: 2 uA tail, offset where both drain currents agree."""
 
+from barnacle.cputime import CONTROL_LINES
+
 PRIMITIVE = "pair"
 TAIL = "2u"
 
@@ -32,5 +34,5 @@ def deck(cells):
         lines.append(f"let offset = abs(vos{number}) * 1000")
         lines.append("echo offset_mv = $&offset")
         lines.append(f"echo offset_mv_{name} = $&offset")
-    lines += [".endc", ".end"]
+    lines += [*CONTROL_LINES, ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -1,5 +1,6 @@
 """Resistor testbench deck: each array resistor beside the kit's own resistors of the same geometry."""
 
+from barnacle.cputime import CONTROL_LINES
 from barnacle.primitives import resistor
 
 PRIMITIVE = "resistor"
@@ -56,5 +57,5 @@ def deck(cells):
             lines.append(f"let match = abs(r{number}_1 / r{number}_2 - 1) * 100")
             lines.append("echo match_pct = $&match")
             lines.append(f"echo match_pct_{name} = $&match")
-    lines += [".endc", ".end"]
+    lines += [*CONTROL_LINES, ".endc", ".end"]
     return "\n".join(lines) + "\n"
