@@ -322,3 +322,77 @@ Each case below was run on the full conveyor by the swing bench, which forces
        0.62. The tails rise to 0.36 V with the followers' shift, and the loop
        node falls to 0.48 V. The replica bias is not built. Listed under
        study:crossings.
+
+Findings of the fifth review
+----------------------------
+
+The fifth review read the first version of the conveyor as measured, the
+rewritten plan for the second version and its CI budget. Findings 24, 25 and 27
+fall on the second version, which is not built yet, so their rows name the step
+that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - 24
+     - A floating class-AB control between the output gates can't be biased:
+       gp - gn is negative at every 27 C corner (-0.50 V at ss 1.08 V, -40 C).
+     - high
+     - The PMOS gate follows gn through a fast replica-servoed shift spanning
+       gn - gp of -0.15 V to +0.50 V.
+     - Step 4a, not built yet: the study of the second version measures the
+       shift's range and pole at both crossings and THD at ff 1.2 V.
+   * - 25
+     - Neither input-stage lever mends the cold end: the tail sits at 0.059 V
+       at ss 1.08 V, -40 C, where the tail sink needs 0.144 V.
+     - high
+     - A folded stage for the hot end and a cold-end shift that is linear in
+       its current.
+     - Step 4a, not built yet: the saturation-margin row at the quiescent
+       point and at node b's trough, and the study line at ss 1.08 V, -40 C.
+   * - 26
+     - A Q sigma of 4.5 % does not give 38 of 40, and the lone copies that set
+       the ideal f0 drew a second mismatch that the filter does not have.
+     - high
+     - Q mean within 1.5 % of 1, Q sigma at most 3.5 %, f0 sigma at most
+       1.5 % at each 1.08 V corner. The ideal f0 comes from the corner's
+       passives.
+     - Step 4a, run for the second part: the ac bench draws its lone R1 and C1
+       from the kit's devices with mult=1e6, which scales their mismatch by
+       1e-3 (r1_ohm spreads 0.08 Ohm over 40 samples at ss 1.08 V), and
+       tests/test_biquad_benches.py holds their geometry to the filter's
+       cells. The mc bench prints the mean and sigma of f0 and Q beside the
+       count as the stretch rows mc_f0_mean, mc_f0_sigma, mc_q_mean and
+       mc_q_sigma (`signoff run signoff/biquad.toml`, the biquad document,
+       Monte Carlo). The first version misses the targets, and the second
+       version's study holds its candidates to them.
+   * - 27
+     - The recovery set steps over the known latch at ss 1.08 V, -40 C after a
+       100 us ramp, and no pulse drives a and b to opposite rails.
+     - medium
+     - Ramps of 30, 100 and 300 us at the crossings, and release from each
+       rail pair of (a, b).
+     - Step 4a, not built yet: rows of the recover bench. The recover deck
+       already runs its supply ramp with the coarse step ceiling and the
+       judged window of finding 28, which those ramps will use.
+   * - 28
+     - The CI budget does not close on 2 cores: a 1 ms ramp at a 5 ns ceiling
+       is about 23 CPU minutes.
+     - high
+     - A CPU budget per bench on the extracted netlist, and slow ramps with a
+       coarse step ceiling and a fine window only where the state is judged.
+     - Step 4a, run: every signoff run prints each bench's CPU time
+       (barnacle/cputime.py, tests/test_cputime.py) against its budget in
+       benches/cpu_budget.toml. The biquad benches were cut from 65 to about
+       33 CPU minutes with the same figures (the biquad document, Benches).
+       The recover deck's ramp runs at a 50 ns ceiling with breakpoints every
+       12.5 ns in its judged window. At the assumed slowdown of 4 the
+       extracted biquad still needs about twice its budget, so the budget
+       table marks its benches over, and the extraction step must measure the
+       slowdown and cut again.

@@ -12,13 +12,16 @@ Rlp lpload vcm 1m
 Vbp bp vcm 0
 Vhp hp vcm 0
 X1 in lp bp hp vcm ibias vdd 0 biquad
-* filter nodes start at VCM
-.nodeset v(x1.a)={vdd/2} v(x1.b)={vdd/2} v(x1.xb)={vdd/2} v(in)={vdd/2}
 
 .control
 set num_threads=1
-* straight to the transient operating point, as the ac bench does: stepping voids some corners
-optran 0 0 0 100n 10u 0
+.endc
+.include $ROOT/benches/biquad/power_up.inc
+.control
+op
+.endc
+.include $ROOT/benches/biquad/op_check.inc
+.control
 
 foreach case lp_open vcm_100 dc_minus_10u dc_plus_10u
   * LP held, VCM ideal, no DC input, and the sweep of the ac bench
@@ -91,5 +94,9 @@ foreach case lp_open vcm_100 dc_minus_10u dc_plus_10u
     echo {$case}_q = failed
   end
 end
+
+* CPU time of this run, for the bench table (ngspice's rusage gives elapsed time only)
+rusage totalcputime
+shell cat /proc/$$/stat
 .endc
 .end

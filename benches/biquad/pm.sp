@@ -8,8 +8,6 @@ Vlp lp vcm dc 0 ac 0
 Vbp bp vcm 0
 Vhp hp vcm 0
 X1 in lp bp hp vcm ibias vdd 0 biquad
-* filter nodes start at VCM
-.nodeset v(x1.a)={vdd/2} v(x1.b)={vdd/2} v(x1.xb)={vdd/2} v(in)={vdd/2}
 
 * test currents at port B, at both sense followers' outputs and at nodes a and b
 Ixb 0 x1.xb dc 0 ac 0
@@ -31,6 +29,14 @@ Inode_b 0 x1.b dc 0 ac 0
 
 .control
 set num_threads=1
+.endc
+.include $ROOT/benches/biquad/power_up.inc
+.control
+op
+.endc
+.include $ROOT/benches/biquad/op_check.inc
+.control
+
 set sweep = ( dec 40 100e3 5e9 )
 set runs = ( xa xb xa_s xb_s a b lp )
 set sources = ( iin ixb ixa_s ixb_s inode_a inode_b vlp )
@@ -40,7 +46,16 @@ set first = 1
 foreach bias 0 10u -10u
   set bias_name = "$bias_names[1]"
   shift bias_names
+
+  * each DC input is applied to the filter as it stands, and the ac runs start from the state it reaches
   alter @iin[dc] = $bias
+  op
+  let op_in_v = v(in)
+  let op_a_v = v(x1.a)
+  let op_b_v = v(x1.b)
+  echo dc{$bias_name}_in_v = $&op_in_v
+  echo dc{$bias_name}_a_v = $&op_a_v
+  echo dc{$bias_name}_b_v = $&op_b_v
 
   * one unit test source a run
   set left = ( $sources )
@@ -115,10 +130,17 @@ foreach bias 0 10u -10u
         let phase = cph(loop_{$port})*180/pi
         * a loop that starts from positive feedback has no margin
         let margin = 180 + phase - 360*(phase[0] gt 90)
+        * A loop whose gain never reaches 1 is not closed (a latched port), which counts as -180 degrees.
+        let unity_{$case}_hz = 0
         meas ac unity_{$case}_hz when gain=1 fall=last
         let unity = unity_{$case}_hz
-        meas ac pm_{$case}_deg find margin at=$&unity
-        let found = pm_{$case}_deg
+        let found = -180
+        if unity > 0
+          meas ac pm_{$case}_deg find margin at=$&unity
+          let found = pm_{$case}_deg
+        else
+          echo pm_{$case}_deg = -180
+        end
         if $first > 0
           set worst = $&found
           set first = 0
@@ -133,5 +155,9 @@ foreach bias 0 10u -10u
   end
 end
 echo pm_deg = $worst
+
+* CPU time of this run, for the bench table (ngspice's rusage gives elapsed time only)
+rusage totalcputime
+shell cat /proc/$$/stat
 .endc
 .end

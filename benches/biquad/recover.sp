@@ -1,6 +1,5 @@
 * Biquad recovery from 50 uA overload pulses and from a supply ramp, nodes a and b against the operating point
-* The supplies start flat and are ramped later by alter: with a ramp in place, the operating point's
-* transient fallback solves the circuit at zero supply.
+* The supplies start flat for the operating point and are ramped later by alter.
 Vdd vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 Vcm vcm 0 dc {vdd/2} pwl(0 {vdd/2} 1 {vdd/2})
 Ib vdd ibias dc 1u pwl(0 1u 1 1u)
@@ -10,15 +9,22 @@ Vlp lp vcm 0
 Vbp bp vcm 0
 Vhp hp vcm 0
 X1 in lp bp hp vcm ibias vdd 0 biquad
-* filter nodes start at VCM
-.nodeset v(x1.a)={vdd/2} v(x1.b)={vdd/2} v(x1.xb)={vdd/2} v(in)={vdd/2}
+
+* Judged window: its edges are breakpoints every 12.5 ns, which hold the time step near that size
+* there while the step ceiling elsewhere is coarse. Moved by alter to 5 us to 6 us after each event.
+Vwindow window 0 dc 0 pulse(0 0 1 12.5n 12.5n 12.5n 50n 20)
+Rwindow window 0 1k
 .option noinit
 
 .control
 set num_threads=1
-
-* quiescent point
+.endc
+.include $ROOT/benches/biquad/power_up.inc
+.control
 op
+.endc
+.include $ROOT/benches/biquad/op_check.inc
+.control
 let node_a = v(x1.a)
 let node_b = v(x1.b)
 let supply = v(vdd)
@@ -37,12 +43,20 @@ echo quiescent_error_mv = $&quiescent_error_mv
 * 50 uA into and then out of IN for 2 us
 * Each figure is the larger deviation of a and b from 5 us to 6 us after the disturbance ends, so that a
 * node held at a rail or a loop still ringing shows as a large figure.
+alter @vwindow[pulse] = [ 0 0 7.1u 12.5n 12.5n 12.5n 50n 20 ]
 set names = ( in out )
 set pulse = 0
 foreach amplitude 50u -50u
-  alter @iin[pwl] = [ 0 0 1u 0 1.001u $amplitude 3u $amplitude 3.001u 0 ]
-  tran 5n 9.001u 0 5n
-  let window = time ge 8.001u
+  alter @iin[pwl] = [ 0 0 0.1u 0 0.101u $amplitude 2.1u $amplitude 2.101u 0 ]
+  * trapezoidal, from a power-up of its own
+  option method=trap
+  tran 5n 8.1u 0 20n
+  * its own power-up must land on the checked operating point, 1 mV in all on IN, a and b
+  let start_mv = 1e3*abs(v(in)[0] - $op_in_v)
+  let start_mv = start_mv + 1e3*abs(v(x1.a)[0] - $op_a_v) + 1e3*abs(v(x1.b)[0] - $op_b_v)
+  let op_physical = $op_physical & (start_mv le 1)
+  echo op_physical = $&op_physical
+  let window = time ge 7.1u
   let error_a = abs(v(x1.a) - $node_a)
   let error_b = abs(v(x1.b) - $node_b)
   let found = vecmax((error_a + error_b + abs(error_a - error_b))/2*window)*1e3
@@ -56,12 +70,13 @@ foreach amplitude 50u -50u
 end
 echo recover_pulse_mv = $pulse
 
-* VDD, VCM and IBIAS from 0 in 10 us
+* VDD, VCM and IBIAS from 0 in 10 us, every node starting at 0 V, coarse steps until the judged window
 alter @iin[pwl] = [ 0 0 1 0 ]
 alter @vdd[pwl] = [ 0 0 10u $supply ]
 alter @vcm[pwl] = [ 0 0 10u $half ]
 alter @ib[pwl] = [ 0 0 10u 1u ]
-tran 5n 16u 0 5n
+alter @vwindow[pulse] = [ 0 0 15u 12.5n 12.5n 12.5n 50n 20 ]
+tran 5n 16u 0 50n uic
 let window = time ge 15u
 let error_a = abs(v(x1.a) - $node_a)
 let error_b = abs(v(x1.b) - $node_b)
@@ -73,5 +88,9 @@ if $pulse > recover_mv
   let recover_mv = $pulse
 end
 echo recover_mv = $&recover_mv
+
+* CPU time of this run, for the bench table (ngspice's rusage gives elapsed time only)
+rusage totalcputime
+shell cat /proc/$$/stat
 .endc
 .end

@@ -1,7 +1,7 @@
 * Biquad quiescent VDD current after power-up, with no input and the IBIAS source included
-Vdd vdd 0 pwl(0 0 10u {vdd})
-Vcm vcm 0 pwl(0 0 10u {vdd/2})
-Ib vdd ibias pwl(0 0 10u 1u)
+Vdd vdd 0 {vdd}
+Vcm vcm 0 {vdd/2}
+Ib vdd ibias 1u
 Cin in 0 0.5p
 Vlp lp vcm 0
 Vbp bp vcm 0
@@ -10,18 +10,30 @@ X1 in lp bp hp vcm ibias vdd 0 biquad
 
 .control
 set num_threads=1
-* The operating point is taken from a power-up ramp: ngspice's own solvers land on states that
-* the circuit leaves within 10 us (58 uA against 55 uA at ff 1.2 V), because the PMOS gates' DC
-* path is the 800 kOhm bias resistor alone. 50 us and 60 us must agree.
-tran 20n 60u 0 100n uic
-let idd = -i(vdd)*1e6
-meas tran idd_50 find idd at=50u
-meas tran idd_ua find idd at=60u
-let drift = abs(idd_ua - idd_50)
+.endc
+.include $ROOT/benches/biquad/power_up.inc
+.control
+op
+.endc
+.include $ROOT/benches/biquad/op_check.inc
+.control
+
+* The PMOS gates' DC path is the 800 kOhm bias resistor alone, so the current is taken again after a
+* 20 us power-up, and the two must agree.
+let idd_ua = -i(vdd)*1e6
+set idd_10us = $&idd_ua
+optran 0 0 0 20n 20u 0
+op
+let idd_ua = -i(vdd)*1e6
+let drift = abs(idd_ua - $idd_10us)
 if drift > 0.01
-  echo supply not settled: $&drift uA between 50 us and 60 us
+  echo supply not settled: $&drift uA between 10 us and 20 us of power-up
   idd_ua_not_settled
 end
 echo idd_ua = $&idd_ua
+
+* CPU time of this run, for the bench table (ngspice's rusage gives elapsed time only)
+rusage totalcputime
+shell cat /proc/$$/stat
 .endc
 .end

@@ -28,6 +28,7 @@ Outside CI:
     make study    # every candidate through the FDCCII benches, with 40 samples at ss 1.08 V
     make gmid     # regenerate the gm/ID tables
     make mc SAMPLES=200   # the biquad's Monte Carlo bench with more samples at the 1.08 V corners
+    make cputime          # each bench's CPU time in the last signoff run of every configuration
 
 The Makefile makes its own venv (.venv) from requirements.txt. laygo2 imports
 numpy, matplotlib and PyYAML without declaring them, so the requirements name
@@ -61,10 +62,12 @@ schematic only, and several of the biquad's rows are missed (doc/biquad.md).
 | barnacle/sizing/ | gm/ID sweep and tables, sizing of the conveyor from its budget, the study of the candidates |
 | barnacle/checks/centroid.py | centroid coincidence of matched MOS gates, resistor bars and MiM plates, read from the GDS |
 | barnacle/checks/rings.py | guard-ring closure, read from the GDS |
+| barnacle/cputime.py | each bench's CPU time in a signoff run, read from its ngspice logs, against benches/cpu_budget.toml |
 | barnacle/build.py | builds the cells of a configuration into build/ |
 | benches/primitives/ | the testbench generators and the decks they write |
 | benches/fdccii/ | the FDCCII benches: supply, zout, xport, gains, startup, modes, swing |
-| benches/biquad/ | the biquad benches (ac, thd, supply, zout, mc, offset, conditions, settle, recover, pm), ideal.toml for the same benches on the ideal matrix, and side_by_side.py for the table of both |
+| benches/biquad/ | the biquad benches (ac, thd, supply, zout, mc, offset, conditions, settle, recover, pm), operating_point.inc that every one of them includes, ideal.toml for the same benches on the ideal matrix, and side_by_side.py for the table of both |
+| benches/cpu_budget.toml | each bench's CPU budget on the extracted netlist, and the slowdown assumed for it |
 | models/fdccii_ideal.va | the ideal FDCCII terminal matrix with every alpha and beta as a parameter, compiled into build/osdi/ |
 | barnacle/proof/ | equations (2) to (7) and their non-ideal forms, the proof decks' connections, and `make proof` |
 | benches/proof/ | the proof decks, their generator, and the search that found the Fig. 3a and 3b connections |
