@@ -389,8 +389,8 @@ that will cover them.
        coarse step ceiling and a fine window only where the state is judged.
      - Step 4a, run: every signoff run prints each bench's CPU time
        (barnacle/cputime.py, tests/test_cputime.py) against its budget in
-       benches/cpu_budget.toml. The biquad benches were cut from 65 to about
-       33 CPU minutes with the same figures (the biquad document, Benches).
+       benches/cpu_budget.toml. The biquad benches were cut from 64 to 36
+       CPU minutes with the same figures (the biquad document, Benches).
        The recover deck's ramp runs at a 50 ns ceiling with breakpoints every
        12.5 ns in its judged window. At the assumed slowdown of 4 the
        extracted biquad still needs about twice its budget, so the budget

@@ -47,7 +47,7 @@ foreach bias 0 10u -10u
   set bias_name = "$bias_names[1]"
   shift bias_names
 
-  * each DC input is applied to the filter as it stands, and the ac runs start from the state it reaches
+  * operating point of each DC input, from a power-up with the input present, as each ac run takes it
   alter @iin[dc] = $bias
   op
   let op_in_v = v(in)

@@ -45,6 +45,18 @@ which a guard ring alone is (see signoff/pending). The FDCCII configuration
 OPEN because their layouts are not drawn, so their rows are measured on the
 schematic only, and several of the biquad's rows are missed (doc/biquad.md).
 
+CI must end within 60 minutes on 2 cores. `.ci/run` on a clean clone with an
+empty HOME, on commit 1cc3ee7:
+
+| machine | whole run | unit tests | primitives | fdccii | biquad | conditions | ideal |
+|---|---|---|---|---|---|---|---|
+| 2 cores (`taskset -c 0,1`) | 1,783 s | 110 s | 186 s | 110 s | 1,121 s | 85 s | 101 s |
+| 8 cores | 686 s | 105 s | 68 s | 62 s | 335 s | 34 s | 25 s |
+
+signoff runs a bench's corners and samples on every core that the process may
+use (its default -j is the size of the CPU affinity set). After each signoff
+run the table of every bench's CPU time is printed (barnacle/cputime.py).
+
 ## Library
 
 | module | holds |

@@ -80,35 +80,42 @@ near 10 MHz down from 2.6 to 1.4 (tt 1.2 V, with the leads).
 |---|---|---|---|---|---|
 | supply_current | at most 60 uA | 55.28 uA | ss_1v20 | 54.99 to 55.28 | met |
 | f0_ratio | 0.95 to 1.05 | 1.0114 | ff_1v08 | 0.9888 to 1.0114 | met |
-| q | 0.9 to 1.1 | 1.045 | ss_1v08 | 0.974 to 1.045 | met |
-| thd_bp | at most 1 % | 15.26 % | ff_1v20 | 7.11 to 15.26 | missed |
+| q | 0.9 to 1.1 | 1.044 | ss_1v08 | 0.974 to 1.044 | met |
+| thd_bp | at most 1 % | 15.25 % | ff_1v20 | 7.11 to 15.25 | missed |
 | zout_bp | at least 1 MOhm | 1.638 MOhm | ff_1v20 | 1.638 to 1.777 | met |
-| zout_hp | at least 1 MOhm | 0.833 MOhm | ff_1v20 | 0.833 to 0.885 | missed |
-| mc_f0_q | at least 0.95 | 0.70 | ss_1v08 | 0.70 to 0.85 | missed |
+| zout_hp | at least 1 MOhm | 0.834 MOhm | ff_1v20 | 0.834 to 0.885 | missed |
+| mc_f0_q | at least 0.95 | 0.75 | ff_1v08 | 0.75 to 0.875 | missed |
 | lp_offset (stretch) | at most 100 nA | 80.5 nA | ff_1v08 | 15.0 to 80.5 | met |
-| thd_bp_mc (stretch) | at most 1 % | 11.95 % | tt_1v20, sample 34 | 4.06 to 11.95 | missed |
+| thd_bp_mc (stretch) | at most 1 % | 15.07 % | tt_1v20, sample 31 | 4.70 to 15.07 | missed |
 | lp_gain | 0.95 to 1.05 | 0.9883 | ff_1v08 | 0.9883 to 0.9887 | met |
 | bp_gain | 0.95 to 1.05 | 1.181 | ff_1v20 | 1.056 to 1.181 | missed |
-| hp_gain | 0.95 to 1.05 | 1.358 | ff_1v20 | 1.240 to 1.358 | missed |
+| hp_gain | 0.95 to 1.05 | 1.358 | ff_1v20 | 1.239 to 1.358 | missed |
 | hp_rejection | at most 0.02 | 0.0124 | ff_1v20 | 0.0121 to 0.0124 | met |
 | lp_rejection (stretch) | at most 0.02 | 1.227 | ss_1v20 | 1.080 to 1.227 | missed |
 | settle | at most 3 us | 50.0 us | every corner | | missed |
 | ringing_open | at most 0.1 mV | 641 mV | ss_1v20 | 423 to 641 | missed |
-| recover | at most 20 mV | 562 mV | ff_1v20 | 0.06 to 562 | missed |
-| pm | at least 45 degrees | -45.4 degrees | tt_1v20 | -45.4 to -39.1 | missed |
-| loop_lock | at most 20 mV | 7.4 mV | ff_1v20 | 1.1 to 7.4 | met |
+| recover | at most 20 mV | 562 mV | ff_1v20 | 0.001 to 562 | missed |
+| pm | at least 45 degrees | -180 degrees | ff_1v20 | -180 to -39.1 | missed |
+| loop_lock | at most 20 mV | 7.3 mV | ff_1v20 | 0.9 to 7.3 | met |
+| op_ac to op_pm | 1 | 1 | every corner and sample | | met |
+| mc_f0_mean (stretch) | 0.98 to 1.02 | 0.986 | ss_1v08 | 0.986 to 1.008 | met |
+| mc_f0_sigma (stretch) | at most 1.5 % | 2.85 % | ff_1v08 | 2.75 to 2.85 | missed |
+| mc_q_mean (stretch) | 0.985 to 1.015 | 1.039 | ss_1v08 | 0.975 to 1.039 | missed |
+| mc_q_sigma (stretch) | at most 3.5 % | 8.39 % | ff_1v08 | 7.22 to 8.39 | missed |
 
 The first seven rows are the specification's, the rest are the project's own
 (signoff/biquad_rows.toml). "met" means met on the schematic: every row stays on
 signoff/pending until the layout and its extraction exist. The table comes from
-`signoff run signoff/biquad.toml` on this change (schematic, 27 C, every corner,
-40 samples for mc_f0_q and thd_bp_mc).
+`signoff run signoff/biquad.toml` in `.ci/run` on commit 1cc3ee7 (schematic,
+27 C, every corner, 40 samples for the Monte Carlo rows).
 
-The lone copies of R1, R2, C1 and C2 that set the ideal f0 read 10.00 kOhm and
-10.00 pF at every corner, because no signoff corner sets the resistor or
-capacitor corner. In the mismatch samples the lone copies draw their own
-mismatch, independent of R1 and R2 in the filter, so f0_ratio carries about
-0.7 % of resistor mismatch that the filter does not have.
+The ideal f0 comes from a lone copy of R1 and of C1 in the ac deck, drawn from
+the kit's devices with the filter's geometry. They read 10.00 kOhm and 10.00 pF
+at every corner, because no signoff corner sets the resistor or capacitor
+corner. Their mult of 1e6 scales the kit's mismatch term by 1e-3, so in a
+mismatch sample the ideal f0 is the corner's and f0_ratio carries only the
+filter's own mismatch (fifth review, finding 26). The lone copies of the first
+version drew a mismatch of their own, which added about 0.7 % of f0 spread.
 
 ## Monte Carlo
 
@@ -124,7 +131,23 @@ each 1.08 V corner. No attempt reached it.
 Each attempt ran 40 fixed seeds at each corner with a development copy of the
 mc bench, and the counts give the samples in which the BP peak and both
 half-power points were found in its sweep. The signoff run of the kept design
-gives 34, 28 and 31 of 40 at tt, ss and ff 1.08 V (0.85, 0.70 and 0.775). The Q
+now gives 35, 32 and 30 of 40 at tt, ss and ff 1.08 V (0.875, 0.80 and 0.75).
+The first signoff run gave 34, 28 and 31, but two of its ss samples (5 and 37)
+were measured about operating points that the old ngspice start reached and a
+power-up does not, with f0_ratio 1.78 and 0.85 and Q 1.77 and 2.07. From a
+checked power-up they pass (0.982 and 0.966, 1.020 and 1.016, see Benches).
+
+| corner | samples in both rows | f0_ratio mean | f0 sigma | Q mean | Q sigma |
+|---|---|---|---|---|---|
+| tt 1.08 V | 35 of 40 | 0.996 | 2.8 % | 0.995 | 7.2 % |
+| ss 1.08 V | 32 of 40 | 0.986 | 2.8 % | 1.039 | 7.5 % |
+| ff 1.08 V | 30 of 40 | 1.008 | 2.8 % | 0.975 | 8.4 % |
+| target (finding 26) | 38 of 40 | | at most 1.5 % | 0.985 to 1.015 | at most 3.5 % |
+
+The means and sigmas are the stretch rows mc_f0_mean, mc_f0_sigma, mc_q_mean and
+mc_q_sigma, printed beside the count by every signoff run. On the ideal matrix
+the same samples give an f0 sigma of 0.49 % and a Q sigma of 0.59 % at most,
+which is the filter's own passive mismatch (doc/biquad_ideal.md). The Q
 spread is twice the plan's estimate of 1.22 times the alpha sigma. A 30-sample
 run of the gains bench on fdccii_nozap at tt 1.08 V shows why: alpha_an and
 alpha_bn spread 2.9 %, and their phases spread 0.8 and 1.1 degrees, while the
@@ -161,11 +184,13 @@ with these figures, and no attempt on it was recorded in this change.
 | port A margin, LP open, 0.5 pF | -42.6 deg | -37.3 deg | -36.5 deg |
 | port A margin, LP open, 0 pF | 38.8 deg | 38.5 deg | 32.1 deg |
 | port B margin, every case | 55 to 59 deg | 55 to 59 deg | 55 to 68 deg |
-| 50 uA pulse into IN, error 5 us after | 549 mV | 0.06 mV | 562 mV |
+| 50 uA pulse into IN, error 5 us after | 549 mV | 0.001 mV | 562 mV |
 
 The table comes from `signoff sim` of the settle, pm and recover benches at
-three corners on this design; the signoff run gives the same worst figures
-(pm -45.4 degrees, ringing 423 to 641 mV, recover 562 mV). With LP held the
+three corners on the first version, and the signoff run of this change gives
+the same figures within the tolerances of Benches below. Its worst figures are
+-45.4 degrees (pm, -180 at ff 1.2 V with +10 uA of DC input, see below),
+423 to 641 mV of ringing and 562 mV (recover). With LP held the
 filter settles well inside the 3 us row. With LP open, port A
 sees only the 0.5 pF at IN, its loop has no margin left and it limit-cycles at
 about 0.6 V peak to peak, so the settle, ringing_open and pm rows are missed.
@@ -178,30 +203,30 @@ tried a damping network from IN to VCM (10 kOhm with 1 pF, and 5 kOhm with
 
 A 50 uA pulse into IN latches the filter at tt and ff 1.2 V with node a at
 1.15 V and node b at 1.04 V, and the supply ramp and the outward pulse
-recover. The latch is a second DC state. The conditions bench lands on it as
-well at ff 1.2 V with +10 uA of DC input, and ngspice's own operating-point
-solvers find different states depending on how they start, which is why the
-supply and offset benches take their figures from a power-up ramp.
+recover. The latch is a second DC state. A power-up with +10 uA of DC input
+at ff 1.2 V lands on it as well, in the conditions bench and in the pm bench,
+whose loops then have no crossover and count as -180 degrees.
 
 ## Conditions
 
-`make conditions` (`signoff sim signoff/biquad.toml conditions`, this change).
-These are datasheet figures and no row holds them.
+`make conditions` (`signoff sim signoff/biquad.toml conditions`, in `.ci/run`
+on commit 1cc3ee7). These are datasheet figures and no row holds them. Each
+case powers up with its condition applied.
 
 | case | corner | V(IN) | V(a) | V(b) | I(LP) | f0 | Q | BP peak |
 |---|---|---|---|---|---|---|---|---|
-| VCM through 100 Ohm | tt_1v20 | 0.600 V | 0.603 V | 0.604 V | 0.06 uA | 1.582 MHz | 0.996 | 1.096 |
-| VCM through 100 Ohm | ss_1v08 | 0.540 V | 0.538 V | 0.538 V | -0.05 uA | 1.559 MHz | 1.063 | 1.073 |
-| VCM through 100 Ohm | ff_1v20 | 0.601 V | 0.607 V | 0.608 V | 0.03 uA | 1.592 MHz | 1.038 | 1.200 |
-| -10 uA DC input | tt_1v20 | 0.501 V | 0.603 V | 0.505 V | -9.82 uA | 1.600 MHz | 0.971 | 1.078 |
-| -10 uA DC input | ss_1v08 | 0.441 V | 0.538 V | 0.439 V | -9.97 uA | 1.588 MHz | 1.051 | 1.077 |
-| -10 uA DC input | ff_1v20 | 0.502 V | 0.606 V | 0.509 V | -9.86 uA | 1.613 MHz | 0.979 | 1.141 |
-| +10 uA DC input | tt_1v20 | 0.699 V | 0.604 V | 0.703 V | 9.95 uA | 1.595 MHz | 0.999 | 1.104 |
-| +10 uA DC input | ss_1v08 | 0.638 V | 0.539 V | 0.637 V | 9.85 uA | 1.571 MHz | 1.044 | 1.051 |
-| +10 uA DC input | ff_1v20 | 0.630 V | 1.169 V | 0.911 V | 2.99 uA | latched | | |
-| LP open | tt_1v20 | 0.736 V | 0.596 V | 0.644 V | | 0.258 MHz | 0.17 | 0.87 |
-| LP open | ss_1v08 | 0.173 V | 0.586 V | 0.561 V | | 1.068 MHz | 8.9 | 6.37 |
-| LP open | ff_1v20 | 0.818 V | 0.601 V | 0.708 V | | 0.236 MHz | 0.14 | 0.90 |
+| VCM through 100 Ohm | tt_1v20 | 0.600 V | 0.603 V | 0.604 V | 0.02 uA | 1.582 MHz | 0.995 | 1.096 |
+| VCM through 100 Ohm | ss_1v08 | 0.540 V | 0.538 V | 0.538 V | -0.04 uA | 1.559 MHz | 1.063 | 1.072 |
+| VCM through 100 Ohm | ff_1v20 | 0.601 V | 0.607 V | 0.608 V | 0.08 uA | 1.592 MHz | 1.038 | 1.201 |
+| -10 uA DC input | tt_1v20 | 0.501 V | 0.603 V | 0.505 V | -9.87 uA | 1.600 MHz | 0.969 | 1.077 |
+| -10 uA DC input | ss_1v08 | 0.441 V | 0.538 V | 0.439 V | -9.93 uA | 1.588 MHz | 1.049 | 1.076 |
+| -10 uA DC input | ff_1v20 | 0.502 V | 0.606 V | 0.509 V | -9.81 uA | 1.614 MHz | 0.980 | 1.142 |
+| +10 uA DC input | tt_1v20 | 0.699 V | 0.604 V | 0.703 V | 9.90 uA | 1.594 MHz | 0.996 | 1.103 |
+| +10 uA DC input | ss_1v08 | 0.638 V | 0.539 V | 0.637 V | 9.85 uA | 1.571 MHz | 1.045 | 1.052 |
+| +10 uA DC input | ff_1v20 | 0.630 V | 1.169 V | 0.911 V | 3.04 uA | latched | | |
+| LP open | tt_1v20 | 0.613 V | 0.603 V | 0.616 V | | 0.226 MHz | 0.13 | 0.92 |
+| LP open | ss_1v08 | 0.659 V | 0.518 V | 0.559 V | | 0.286 MHz | 0.11 | 0.85 |
+| LP open | ff_1v20 | 0.673 V | 0.608 V | 0.681 V | | 0.233 MHz | 0.12 | 0.92 |
 
 The 100 Ohm of VCM source resistance moves f0 by less than 1 %. A DC input
 current leaves through R1 and shifts IN and node b by I R1 (0.1 V for 10 uA)
@@ -209,8 +234,10 @@ while node a stays at VCM, so f0 and Q barely move, except at ff 1.2 V with
 +10 uA, where the bench lands on the latched state. With LP open, G1 becomes
 about 1 / (1.01 MOhm), so f0 falls towards a tenth and Q towards 0.1. These
 figures are small-signal figures about an operating point that port A does not
-hold (it limit-cycles, see above), and V(IN) moves with the solver's start, so
-an open LP pin is not a state the filter can be used in. The other three
+hold (it limit-cycles, see above), and V(IN) moves with how the operating point
+is reached (0.17 V at ss 1.08 V from the first version's solver start, 0.66 V
+from the power-up), so an open LP pin is not a state the filter can be used
+in. The other three
 corners are in build/signoff/biquad_conditions after `make conditions`.
 
 ## Ideal matrix beside the transistors
@@ -223,6 +250,140 @@ ideal filter draws the 1 uA bias only, meets f0 within 0.02 %, and has Q of
 first review predicted 0.952). Its THD is 0.0015 %, so the whole of the
 measured THD is the conveyor's. The pm bench needs the conveyor's sense
 followers and zout an output impedance, so neither runs on the matrix.
+
+## Benches
+
+Every biquad deck takes its operating point the same way.
+benches/biquad/power_up.inc sets ngspice's transient operating point to a
+power-up: 10 us of transient from 0 V with every source at its final value,
+Gear integration at a 20 ns step ceiling (`optran 0 0 0 20n 10u 0`). Every
+analysis runs this power-up for itself, and an ac run keeps its result as a plot
+of its own. benches/biquad/op_check.inc then reads the deck's first operating
+point before any figure is taken. IN, a and b must lie within 50 mV of the
+rails and the VDD current between 0 and 1 mA. The verdict is printed as
+op_physical and held by one row a bench (op_ac to op_pm) at every corner and
+sample, so a sample is measured about a state that can exist or fails its row,
+and is never left out. The transients are trapezoidal and power up for
+themselves, so thd, settle and recover also hold the first point of each
+transient that starts from the quiescent state to the checked one, within 1 mV
+summed over IN, a and b.
+
+The step ceiling and the integration method come from two samples that
+landed far outside the rails. At a 50 ns ceiling, mc sample 35 at ss 1.08 V
+came out with IN at 2.17 V, b at -1.15 V and -6.7 mA in VDD, and thd_mc sample
+36 at tt 1.2 V (trapezoidal) with IN at 2.29 V and -21.5 mA. At 20 ns and at
+10 ns each comes out at one state (sample 35: IN 0.545 V, b 0.5448 V,
+59.79 uA), and so does a plain transient with a 1 us supply ramp for sample 35
+(59.79 uA from 10 us to 40 us). Trapezoidal integration leaves ringing on the
+last step that moves the branch currents: 56.5 against 55.0 uA at tt 1.2 V, with
+the node voltages within 0.3 mV. The first version's ac deck took six
+operating points at a 100 ns ceiling, each from whatever state the analysis
+before it left, and a sample of a fresh seed (ss 1.08 V, `--seed 20261224`,
+the 36th) came out with IN at -2.56 V and 61 mA in the LP source that way.
+From the power-up it sits at IN 0.539 V, a 0.530 V, b 0.537 V and 61.8 uA,
+with f0_ratio 0.971 and Q 1.004, and passes. All 40 samples of that seed are physical, and 32 pass
+both rows (`signoff sim signoff/biquad.toml mc --corner ss_1v08 --seed
+20261224`).
+
+### Cost
+
+The signoff run of the first version took 64 CPU minutes on 8 cores, and this
+one takes 36 (2,153 CPU s on 8 cores and 2,046 on 2, in `.ci/run` on commit
+1cc3ee7). Each signoff run prints the CPU table below
+(barnacle/cputime.py reads the last lines of every run's ngspice log), with the
+budget of each bench on the extracted netlist from benches/cpu_budget.toml.
+
+| bench | runs | first version, 8 cores | this change, 8 cores | this change, 2 cores |
+|---|---|---|---|---|
+| ac | 6 | 46 | 26 | 18 |
+| mc | 120 | 802 | 528 | 418 |
+| thd | 6 | 141 | 69 | 65 |
+| thd_mc | 40 | 868 | 454 | 399 |
+| settle | 6 | 718 | 441 | 454 |
+| recover | 6 | 269 | 95 | 97 |
+| pm | 6 | 752 | 350 | 398 |
+| zout | 6 | 70 | 36 | 36 |
+| supply | 3 | 13 | 25 | 22 |
+| offset | 6 | 17 | 43 | 42 |
+| four faults, ac | 24 | 157 | 86 | 97 |
+| total | 229 | 3,853 | 2,153 | 2,046 |
+
+The figures are CPU seconds. Those of the first version are each run's wall
+time (one thread a run, 8 runs on 8 cores) from the file times of its signoff
+run on commit 95f9c04, because its decks did not print their CPU time. The
+biquad's signoff run took 1,121 s on 2 cores (2,162 s on the first version)
+and 335 s on 8. The supply and offset benches grew, because each now powers up
+twice, for 10 us and for 20 us, where the first version ran one 60 us
+transient at a 100 ns ceiling.
+
+| bench | change |
+|---|---|
+| ac, mc | one sweep of 1321 points from 10 kHz to 20 MHz holds every figure, so the deck powers up once where it did six times |
+| thd, thd_mc | the input starts at the settled operating point instead of 10 us later, and 100 steps a period instead of 200 |
+| settle | the steps come 0.1 us after the start instead of 1 us, the held-LP runs end 5 us after the step instead of 10 us, at a 5 ns ceiling instead of 2 ns |
+| recover | the pulses come at 0.1 us and the run ends 6 us after them, at a 20 ns ceiling, and the supply ramp runs at a 50 ns ceiling with breakpoints every 12.5 ns in its judged window |
+| pm, zout, supply, offset | the power-up in place of ngspice's gmin and source stepping, which failed here and took 4.5 s for each operating point of pm |
+
+The THD's steps a period were chosen by a convergence run (tt 1.2 V and
+ss 1.08 V, input from the settled operating point):
+
+| steps a period | tt 1.2 V | ss 1.08 V |
+|---|---|---|
+| 100 | 8.051 % | 9.489 % |
+| 200 | 7.987 % | 9.511 % |
+| 400 | 8.076 % | 9.460 % |
+
+100 steps lie within 0.3 % of the figure at 400, where 200 lay 0.5 to 1.1 %
+off, so the figure is held to 1 % of itself.
+
+### Figures before and after
+
+Every figure of every changed bench at tt 1.2 V and ss 1.08 V, from the
+signoff runs of the first version (95f9c04) and of this change (1cc3ee7). The
+supply row is at 1.2 V only, so its second column is ss 1.2 V.
+
+| figure | tt 1.2 V before | tt 1.2 V after | ss 1.08 V before | ss 1.08 V after | held to |
+|---|---|---|---|---|---|
+| f0_ratio | 1.0037 | 1.0037 | 0.9888 | 0.9887 | 0.1 % |
+| q | 0.9738 | 0.9741 | 1.0450 | 1.0436 | 0.3 % |
+| bp_gain | 1.0783 | 1.0781 | 1.0561 | 1.0555 | 0.3 % |
+| lp_gain | 0.9885 | 0.9885 | 0.9887 | 0.9887 | 0.1 % |
+| hp_rejection | 0.01215 | 0.01215 | 0.01208 | 0.01208 | 0.3 % |
+| hp_gain | 1.2734 | 1.2734 | 1.2396 | 1.2391 | 0.3 % |
+| lp_rejection | 1.1976 | 1.1983 | 1.1813 | 1.1809 | 0.3 % |
+| idd_ua | 54.995 | 54.994 | 55.276 | 55.275 | 0.01 uA |
+| lp_offset_na | 15.05 | 15.05 | 38.58 | 38.58 | 0.1 nA |
+| zout_bp_mohm | 1.6893 | 1.6893 | 1.7769 | 1.7770 | 0.1 % |
+| zout_hp_mohm | 0.8555 | 0.8556 | 0.8851 | 0.8852 | 0.1 % |
+| thd_bp_pct | 7.987 | 8.051 | 9.514 | 9.491 | 1 % of the figure |
+| settle_held_us | 0.995 | 0.996 | 1.007 | 1.006 | 0.01 us |
+| settle_held_0p_us | 1.163 | 1.161 | 1.186 | 1.186 | 0.01 us |
+| settle_open_us | 49.996 | 49.996 | 49.996 | 49.996 | 0.01 us |
+| ringing_open_mv | 615.0 | 615.1 | 604.8 | 604.9 | 1 % |
+| recover_mv | 549.2 | 549.2 | 0.063 | 0.005 | 0.1 % latched, under 1 mV recovered |
+| quiescent_error_mv | 3.90 | 3.41 | 1.70 | 1.63 | 1 mV |
+| pm_deg | -45.35 | -45.37 | -39.10 | -39.11 | 0.2 degrees |
+
+Every figure holds its tolerance. The recovered errors and loop_lock's
+quiescent error fall by up to 0.5 mV because the quiescent point they are taken
+against is now settled. The first version's came from a 10 us transient at a
+100 ns ceiling. The Monte Carlo counts moved where samples had been measured
+about other states (see Monte Carlo). The same holds for thd_mc: its sample 31
+read 4.06 % and now reads 15.07 %, and a plain transient with a 1 us supply
+ramp lands on the new state (46.79 uA, a 0.585 V, b 0.619 V) and not on the
+old one. The rows that use the open-LP error are unaffected, but the error
+left at the end of that run (error_open_mv, a datasheet figure) is the
+instantaneous value of port A's limit cycle and moves with where the run ends
+(33 to 198 mV at tt 1.2 V).
+
+The slowdown of an extracted netlist is not measured yet, and 4 is assumed
+until the FDCCII's extraction measures it (fifth review, finding 28). At that
+slowdown the biquad's benches would take about 140 CPU minutes, almost twice
+the budget that 2 cores for 60 minutes leave them, so the budget table marks
+every biquad bench over. The largest are settle, where port A's limit cycle
+holds the open-LP run at its 5 ns ceiling for 50 us, and the two Monte Carlo
+benches. Slow ramps of the next issue run as the recover deck's does: a coarse
+step ceiling, and breakpoints only in the window where the state is judged.
 
 ## Not run
 
