@@ -168,16 +168,18 @@ def test_table_under_budget_file(tmp_path, capsys):
 def test_project_budgets_cover_every_bench():
     with open(ROOT / "benches" / "cpu_budget.toml", "rb") as handle:
         budgets = tomllib.load(handle)
-    for name in ("primitives", "fdccii"):
+    for name in ("primitives", "fdccii", "biquad"):
         with open(ROOT / "signoff" / f"{name}.toml", "rb") as handle:
             benches = {bench["name"] for bench in tomllib.load(handle)["bench"]}
+        # conditions runs under make conditions, a signoff sim that prints no table
+        benches.discard("conditions")
         assert benches <= set(cputime.read_budget(ROOT / "benches" / "cpu_budget.toml", name)[1]), name
     assert budgets["slowdown"] == 4
 
 
 def test_decks_end_their_control_block_with_the_cpu_lines():
     ending = "\n".join([*cputime.CONTROL_LINES, ".endc"]) + "\n"
-    for name in ("primitives", "fdccii"):
+    for name in ("primitives", "fdccii", "biquad"):
         with open(ROOT / "signoff" / f"{name}.toml", "rb") as handle:
             decks = [ROOT / bench["deck"] for bench in tomllib.load(handle)["bench"]]
         assert decks
