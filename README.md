@@ -46,12 +46,18 @@ OPEN because their layouts are not drawn, so their rows are measured on the
 schematic only, and several of the biquad's rows are missed (doc/biquad.md).
 
 CI must end within 60 minutes on 2 cores. `.ci/run` on a clean clone with an
-empty HOME, on commit 1cc3ee7:
+empty HOME:
 
-| machine | whole run | unit tests | primitives | fdccii | biquad | conditions | ideal |
-|---|---|---|---|---|---|---|---|
-| 2 cores (`taskset -c 0,1`) | 1,783 s | 110 s | 186 s | 110 s | 1,121 s | 85 s | 101 s |
-| 8 cores | 686 s | 105 s | 68 s | 62 s | 335 s | 34 s | 25 s |
+| commit | machine | whole run | unit tests | primitives | fdccii | biquad | conditions | ideal |
+|---|---|---|---|---|---|---|---|---|
+| 1cc3ee7 | 2 cores (`taskset -c 0,1`) | 1,783 s | 110 s | 186 s | 110 s | 1,121 s | 85 s | 101 s |
+| 1cc3ee7 | 8 cores | 686 s | 105 s | 68 s | 62 s | 335 s | 34 s | 25 s |
+| ee16860 | 2 cores (`taskset -c 0,1`) | 2,136 s | 97 s | 198 s | 137 s | 1,432 s | 91 s | 107 s |
+| ee16860 | 8 cores | 857 s | 116 s | 80 s | 58 s | 442 s | 57 s | 25 s |
+
+ee16860 adds two faults that each run a unit-test file. Its runs came at a
+slower time of this machine: the same biquad simulations took 2,650 CPU s on 2
+cores against 2,046 s for 1cc3ee7.
 
 signoff runs a bench's corners and samples on every core that the process may
 use (its default -j is the size of the CPU affinity set). After each signoff
