@@ -47,9 +47,13 @@ foreach bias 0 10u -10u
   set bias_name = "$bias_names[1]"
   shift bias_names
 
-  * operating point of each DC input, from a power-up with the input present, as each ac run takes it
+  * operating point of each DC input, from a power-up with the input present, as each ac run takes it;
+  * at zero input it is the checked one above
   alter @iin[dc] = $bias
-  op
+  strcmp zero "$bias_name" ""
+  if $zero ne 0
+    op
+  end
   let op_in_v = v(in)
   let op_a_v = v(x1.a)
   let op_b_v = v(x1.b)
