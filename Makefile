@@ -7,7 +7,7 @@ TESTS ?= tests
 SAMPLES ?= 100
 CPUTIME := $(PY) -m barnacle.cputime --budget benches/cpu_budget.toml
 
-.PHONY: all views osdi conditions ideal centroid rings sizing study gmid mc unit proof signoff cputime pending test clean
+.PHONY: all views osdi conditions ideal centroid rings sizing study conveyor-study gmid mc unit proof signoff cputime pending test clean
 
 all: views signoff
 
@@ -52,6 +52,12 @@ sizing: $(VENV)/stamp
 # outside CI: every candidate through the FDCCII benches, with 40 mismatch samples at ss 1.08 V
 study: $(VENV)/stamp
 	$(PY) -m barnacle.sizing.study --out build/study
+
+# outside CI: every conveyor attempt in the biquad through the study benches (several hours on 8 cores),
+# then doc/conveyor_study.csv and its plot
+conveyor-study: views
+	$(PY) -m barnacle.sizing.conveyor_study --out build/conveyor_study
+	$(PY) doc/conveyor_study_plot.py
 
 # outside CI: regenerate the gm/ID tables (about a minute on 6 workers)
 gmid: $(VENV)/stamp

@@ -328,8 +328,9 @@ Findings of the fifth review
 
 The fifth review read the first version of the conveyor as measured, the
 rewritten plan for the second version and its CI budget. Findings 24, 25 and 27
-fall on the second version, which is not built yet, so their rows name the step
-that will cover them.
+fall on the second version, whose levers the conveyor study measures side by
+side (`make conveyor-study`, the conveyor study document). The chosen design
+goes into the generator and the biquad's rows in the next step.
 
 .. list-table::
    :header-rows: 1
@@ -346,16 +347,25 @@ that will cover them.
      - high
      - The PMOS gate follows gn through a fast replica-servoed shift spanning
        gn - gp of -0.15 V to +0.50 V.
-     - Step 4a, not built yet: the study of the second version measures the
-       shift's range and pole at both crossings and THD at ff 1.2 V.
+     - Step 4a, study run: the sat bench prints the PMOS gate less the NMOS
+       gate at each crossing, -215 to -257 mV at ss 1.08 V, -40 C and +250 to
+       +422 mV at 85 C over every attempt, so a drive between the gates must
+       span both signs. THD at ff 1.2 V fell from 15.3 % to 0.9 % through the
+       folded input stage, not through the drive (the drive attempt, twice the
+       buffer current and coupling, 14.9 %). The replica-servoed shift itself
+       was not built.
    * - 25
      - Neither input-stage lever mends the cold end: the tail sits at 0.059 V
        at ss 1.08 V, -40 C, where the tail sink needs 0.144 V.
      - high
      - A folded stage for the hot end and a cold-end shift that is linear in
        its current.
-     - Step 4a, not built yet: the saturation-margin row at the quiescent
-       point and at node b's trough, and the study line at ss 1.08 V, -40 C.
+     - Step 4a, study run: the folded input stage mends the hot end (every
+       85 C crossing holds, X loop error under 0.6 mV, in every folded
+       attempt). The sat bench finds the input tails 17 mV under saturation at
+       ss 1.08 V, -40 C (63 mV against 80.5 mV, replica attempt). The
+       cold-end shift is not built, and the saturation rows at the quiescent
+       point and at node b's trough wait for the next step.
    * - 26
      - A Q sigma of 4.5 % does not give 38 of 40, and the lone copies that set
        the ideal f0 drew a second mismatch that the filter does not have.
@@ -370,17 +380,22 @@ that will cover them.
        cells. The mc bench prints the mean and sigma of f0 and Q beside the
        count as the stretch rows mc_f0_mean, mc_f0_sigma, mc_q_mean and
        mc_q_sigma (`signoff run signoff/biquad.toml`, the biquad document,
-       Monte Carlo). The first version misses the targets, and the second
-       version's study holds its candidates to them.
+       Monte Carlo). The first version misses the targets. The conveyor study
+       prints the same figures and the L_X spread for every attempt at ss
+       1.08 V, and none meets them (Q sigma 5.5 to 12.5 %, f0 sigma 2.4 to
+       4.0 %, L_X sigma 13 to 24 %). The Q trim is the next lever.
    * - 27
      - The recovery set steps over the known latch at ss 1.08 V, -40 C after a
        100 us ramp, and no pulse drives a and b to opposite rails.
      - medium
      - Ramps of 30, 100 and 300 us at the crossings, and release from each
        rail pair of (a, b).
-     - Step 4a, not built yet: rows of the recover bench. The recover deck
-       already runs its supply ramp with the coarse step ceiling and the
-       judged window of finding 28, which those ramps will use.
+     - Step 4a, study run: the startup bench (benches/biquad/startup.sp) runs
+       30 us, 100 us, 300 us and 1 ms ramps at ss 1.08 V, -40 C and releases
+       nodes a and b from each rail pair there and at ff 1.2 V, 85 C. The
+       first version latches after the three slow ramps and the releases to
+       (0, VDD) and (VDD, VDD) (546 mV), and every folded attempt recovers.
+       The rows of the recover bench come with the next step.
    * - 28
      - The CI budget does not close on 2 cores: a 1 ms ramp at a 5 ns ceiling
        is about 23 CPU minutes.

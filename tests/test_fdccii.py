@@ -485,3 +485,70 @@ def test_peak_gates_against_the_full_conveyor(tmp_path):
     gn, _, gp, _ = conveyor.peak_gates(conveyor.CHOSEN, FULL)
     assert values["gn"] == pytest.approx(gn, abs=0.02)
     assert values["gp"] == pytest.approx(gp, abs=0.02)
+
+
+# study options of the generator
+BP_DIRECT = replace(FULL, bp_direct=True, nout_b=fdccii.Mos(1.5, 2, 4), pout_b=fdccii.Mos(7.125, 2, 4))
+FOLDED = replace(FULL, input_stage="folded")
+REPLICA = replace(FOLDED, iq_source="replica", pq_replica=fdccii.Mos(FULL.pout.w, FULL.pout.l, 2))
+OPTIONS = pytest.mark.parametrize("design", [BP_DIRECT, FOLDED, REPLICA], ids=["bp_direct", "folded", "replica"])
+
+
+@OPTIONS
+def test_study_options_keep_one_nmos_and_one_pmos_drain_on_every_output(design):
+    test_every_z_output_has_one_nmos_and_one_pmos_drain(design)
+
+
+def test_bp_direct_takes_zbpc_from_port_b_output_gates():
+    terminals, devices = flat(BP_DIRECT)
+    assert not parts(BP_DIRECT, "BP tap n") and not parts(BP_DIRECT, "BP tap p")
+    zbpc = {(d.role, d.gate) for d in devices if d.mos and "ZBPC" in dict(d.diffusion()).values()}
+    assert zbpc == {("output n", "gn_B"), ("output p", "gp_B")}
+    # port B's outputs and fold at their own width, port A's as before
+    widths = {(d.role, d.instance, d.polarity): d.w for d in devices if d.role in ("output n", "output p", "fold p")}
+    side_of = {part.name: part.nets[0][-1] for part in fdccii.instances(BP_DIRECT)
+               if part.role in ("output n", "output p")}
+    for (role, instance, polarity), w in widths.items():
+        if role == "fold p":
+            continue
+        expected = {"n": {"A": 1, "B": 1.5}, "p": {"A": 4.75, "B": 7.125}}[polarity][side_of[instance]]
+        assert w == expected, (role, instance)
+    fold_b = [p for p in parts(BP_DIRECT, "fold p") if p.nets[0] == "fold_p_B"]
+    assert fold_b and "w7p125" in fold_b[0].cell
+
+
+def test_folded_input_stage_wiring():
+    terminals, devices = flat(FOLDED)
+    for side in "AB":
+        pairs = [t for t in terminals if t.role == "input pair" and t.port in ("DP", "DN")]
+        assert {t.net for t in pairs if t.port == "DP" and t.net.endswith(side)} == {f"fg_{side}"}
+        assert {t.net for t in pairs if t.port == "DN" and t.net.endswith(side)} == {f"fm_{side}"}
+        # the loop node carries the fold cascode's drain and the NMOS mirror's output, no pair drain
+        loads = Counter((t.role, t.port) for t in terminals if t.net == f"gn_{side}")
+        assert loads[("load", "OUT1")] == 1 and loads[("fold cascode", "D1")] == 1
+        assert not [t for t in terminals if t.net == f"gn_{side}" and t.role == "input pair"]
+        ahuja = [t for t in terminals if t.role == "compensation" and t.net == f"fg_{side}"]
+        assert len(ahuja) == (1 if FOLDED.ahuja_c else 0)
+    (sources,) = parts(FOLDED, "fold sources")
+    assert sources.nets[:3] == ["fold_bias", "VDD", "fold_bias"]
+    ratio = FOLDED.tail_units + FOLDED.fold_units
+    assert f"_1x{ratio}x{ratio}x{ratio}x{ratio}_" in sources.cell
+    (bias,) = parts(FOLDED, "bias")
+    assert "fold_bias" in bias.nets
+
+
+def test_replica_bias_has_no_servo_and_biases_both_pmos_gates_from_one_diode():
+    terminals, _ = flat(REPLICA)
+    assert not parts(REPLICA, "servo pair") and not parts(REPLICA, "servo load")
+    assert not [t for t in terminals if t.net.startswith("servo")]
+    (replica,) = parts(REPLICA, "quiescent replica")
+    assert replica.nets == ["iq_bias", "VDD", "iq_bias", "VDD"]
+    biases = parts(REPLICA, "gate bias")
+    assert sorted(part.nets[:2] for part in biases) == [["iq_bias", "gp_A"], ["iq_bias", "gp_B"]]
+
+
+@pytest.mark.parametrize("field, value", [("input_stage", "nokit"), ("iq_source", "nokit")])
+def test_unknown_study_options_are_refused(field, value):
+    with pytest.raises(ParameterError) as error:
+        fdccii.instances(replace(FULL, **{field: value}))
+    assert error.value.parameter == field

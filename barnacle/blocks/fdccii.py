@@ -52,6 +52,21 @@ class Conveyor:
     shift_c: tuple = (4, 15.65)
     # X into the load cascode's source (units, plate side), or None
     ahuja_c: tuple = None
+    # port B's output devices and folds, where they differ from port A's
+    nout_b: Mos = None
+    pout_b: Mos = None
+    # ZBPC as a third drain of port B's output devices in place of a second fold
+    bp_direct: bool = False
+    # "mirror": PMOS mirror load on the pairs; "folded": the pairs drain into PMOS sources, folded down
+    # through PMOS cascodes into an NMOS mirror, so the tails no longer limit the loop node's swing
+    input_stage: str = "mirror"
+    # "servo": a pair holds gn at an NMOS replica's gate; "replica": the PMOS gates are biased straight
+    # from a PMOS diode at the outputs' density, and the loop sets gn
+    iq_source: str = "servo"
+    pq_replica: Mos = Mos(4.75, 2, 2)
+    fold_source: Mos = Mos(1, 4, 4)
+    fold_units: int = 1
+    nload: Mos = Mos(0.5, 4, 4)
     outputs: tuple = tuple(OUTPUTS)
     name: str = field(default="", compare=False)
 
@@ -83,33 +98,52 @@ def mirror_cell(kind, mos, ratios):
     return mirror.name(kind, mos.w, mos.l, ratios, mos.fingers)
 
 
-def check_outputs(outputs):
+def check_outputs(outputs, bp_direct=False):
     unknown = [name for name in outputs if name not in OUTPUTS]
     if unknown or not outputs:
         raise ParameterError("outputs", f"{list(outputs)} is not a non-empty set of {OUTPUTS}")
     if len(set(outputs)) != len(outputs):
         raise ParameterError("outputs", f"{list(outputs)} names an output twice")
-    needs_fold = {"A": {"ZAN", "ZANC"}, "B": {"ZBN", "ZBNC", "ZBPC"}}
+    needs_fold = {"A": {"ZAN", "ZANC"}, "B": {"ZBN", "ZBNC"} if bp_direct else {"ZBN", "ZBNC", "ZBPC"}}
     return {side: bool(needs_fold[side] & set(outputs)) for side in "AB"}
 
 
 def instances(c):
     """The conveyor as primitive instances, in the order they are written."""
-    folds = check_outputs(c.outputs)
+    folds = check_outputs(c.outputs, c.bp_direct)
     parts = []
 
     def add(cell, nets, role):
         parts.append(Instance(f"X{len(parts) + 1}", cell, nets, role))
 
     # bias mirror: tails, cascode bias, quiescent replica and the class-AB servos
-    taps = [f"tail_{side}{k}" for side in "AB" for k in (1, 2)] + ["cascode_bias", "iq_bias", "bias_off",
-                                                                      "servo_tail_A", "servo_tail_B"]
-    ratios = [1] + [c.tail_units] * 4 + [1, c.iq_units, 1, c.servo_units, c.servo_units]
+    servo = c.iq_source == "servo"
+    if c.iq_source not in ("servo", "replica"):
+        raise ParameterError("iq_source", f"{c.iq_source!r} is neither servo nor replica")
+    taps = [f"tail_{side}{k}" for side in "AB" for k in (1, 2)] + ["cascode_bias", "iq_bias", "bias_off"]
+    ratios = [1] + [c.tail_units] * 4 + [1, c.iq_units, 1]
+    if servo:
+        taps += ["servo_tail_A", "servo_tail_B"]
+        ratios += [c.servo_units, c.servo_units]
+    if c.input_stage == "folded":
+        taps.append("fold_bias")
+        ratios.append(1)
+    elif c.input_stage != "mirror":
+        raise ParameterError("input_stage", f"{c.input_stage!r} is neither mirror nor folded")
     add(mirror_cell("n", c.unit, ratios), ["IBIAS"] + taps + ["VSS"], "bias")
     add(bank_cell("p", c.cascode_bias, [1]), ["cascode_bias", "VDD", "cascode_bias", "VDD"], "cascode bias")
+    if c.input_stage == "folded":
+        # each source carries both pairs' halves and the fold current
+        source = c.tail_units + c.fold_units
+        add(bank_cell("p", c.fold_source, [1] + [source] * 4),
+            ["fold_bias", "VDD", "fold_bias"] + [f"f{node}_{side}" for side in "AB" for node in "mg"] + ["VDD"],
+            "fold sources")
     # the NMOS output's gate at its quiescent current, from a PMOS replica of the same current
-    add(mirror_cell("p", c.iq_replica, [1, 1]), ["iq_bias", "gate_q", "VDD"], "quiescent replica")
-    add(bank_cell("n", c.nq_replica, [1]), ["gate_q", "VSS", "gate_q", "VSS"], "quiescent gate")
+    if servo:
+        add(mirror_cell("p", c.iq_replica, [1, 1]), ["iq_bias", "gate_q", "VDD"], "quiescent replica")
+        add(bank_cell("n", c.nq_replica, [1]), ["gate_q", "VSS", "gate_q", "VSS"], "quiescent gate")
+    else:
+        add(bank_cell("p", c.pq_replica, [1]), ["iq_bias", "VDD", "iq_bias", "VDD"], "quiescent replica")
 
     # with IBIAS absent, bias_off rises and holds both loop nodes low, so no output conducts
     add(bank_cell("p", c.off_pullup, [1]), ["IBIAS", "VDD", "bias_off", "VDD"], "bias-off pull-up")
@@ -146,27 +180,41 @@ def add_port(c, side, fold, add):
     fold_n, fold_p = f"fold_n_{side}", f"fold_p_{side}"
 
     # differential difference input stage
+    folded = c.input_stage == "folded"
+    drain_g, drain_m = (f"fg_{side}", f"fm_{side}") if folded else (gn, m)
     for k, (inp, inn) in enumerate(PAIRS[side], 1):
         add(pair.name("n", c.pair.w, c.pair.l, c.pair.fingers),
-            [f"{inp.lower()}_s", f"{inn.lower()}_s", gn, m, f"tail_{side}{k}", "VSS"], "input pair")
-    add(bank_cell("p", c.load, [1, 1]), [m, "VDD", f"load_{side}1", f"load_{side}2", "VDD"], "load")
-    add(bank_cell("p", c.cascode, [1]), ["cascode_bias", f"load_{side}1", m, "VDD"], "load cascode")
-    add(bank_cell("p", c.cascode, [1]), ["cascode_bias", f"load_{side}2", gn, "VDD"], "load cascode")
+            [f"{inp.lower()}_s", f"{inn.lower()}_s", drain_g, drain_m, f"tail_{side}{k}", "VSS"], "input pair")
+    if folded:
+        add(bank_cell("p", c.cascode, [1]), ["cascode_bias", drain_m, m, "VDD"], "fold cascode")
+        add(bank_cell("p", c.cascode, [1]), ["cascode_bias", drain_g, gn, "VDD"], "fold cascode")
+        add(mirror_cell("n", c.nload, [1, 1]), [m, gn, "VSS"], "load")
+        ahuja_node = drain_g
+    else:
+        add(bank_cell("p", c.load, [1, 1]), [m, "VDD", f"load_{side}1", f"load_{side}2", "VDD"], "load")
+        add(bank_cell("p", c.cascode, [1]), ["cascode_bias", f"load_{side}1", m, "VDD"], "load cascode")
+        add(bank_cell("p", c.cascode, [1]), ["cascode_bias", f"load_{side}2", gn, "VDD"], "load cascode")
+        ahuja_node = f"load_{side}2"
     # Ahuja capacitor: without it the X loop rings near 10 MHz under the filter's node capacitance
     if c.ahuja_c:
         units, size = c.ahuja_c
-        add(mim.name(units, size, size), [x, f"load_{side}2"], "compensation")
+        add(mim.name(units, size, size), [x, ahuja_node], "compensation")
 
     # class-AB output: NMOS gates on the loop node, PMOS gates through the buffer
-    plus = "ZAP" if side == "A" else "ZBP"
-    drains = [x] + ([plus] if plus in c.outputs else []) + ([fold_p] if fold else [])
-    add(bank_cell("n", c.nout, [1] * len(drains)), [gn, "VSS"] + drains + ["VSS"], "output n")
-    pdrains = [x] + ([plus] if plus in c.outputs else []) + ([fold_n] if fold else [])
-    add(bank_cell("p", c.pout, [1] * len(pdrains)), [gp, "VDD"] + pdrains + ["VDD"], "output p")
+    nout, pout = output_devices(c, side)
+    plus = ["ZAP"] if side == "A" else ["ZBP"] + (["ZBPC"] if c.bp_direct else [])
+    plus = [name for name in plus if name in c.outputs]
+    drains = [x] + plus + ([fold_p] if fold else [])
+    add(bank_cell("n", nout, [1] * len(drains)), [gn, "VSS"] + drains + ["VSS"], "output n")
+    pdrains = [x] + plus + ([fold_n] if fold else [])
+    add(bank_cell("p", pout, [1] * len(pdrains)), [gp, "VDD"] + pdrains + ["VDD"], "output p")
     add(follower_cell(c.native, c.buffer_units, c.unit), [gn, buffered, "IBIAS", "VDD", "VSS"], "gate buffer")
     units, size = c.shift_c
     add(mim.name(units, size, size), [gp, buffered], "gate coupling")
     w, l, bars = c.shift_r
+    if c.iq_source == "replica":
+        add(resistor.name(w, l, bars), ["iq_bias", gp, "VSS"], "gate bias")
+        return add_fold(c, side, fold, add)
     add(resistor.name(w, l, bars), [f"servo_{side}", gp, "VSS"], "gate bias")
 
     # DC servo of the PMOS gate, mirror-loaded for gain: it holds gn at the quiescent gate_q, so the
@@ -174,27 +222,45 @@ def add_port(c, side, fold, add):
     add(pair.name("n", c.servo_pair.w, c.servo_pair.l, c.servo_pair.fingers),
         ["gate_q", gn, f"servo_{side}", f"servo_m_{side}", f"servo_tail_{side}", "VSS"], "servo pair")
     add(mirror_cell("p", c.servo_load, [1, 1]), [f"servo_m_{side}", f"servo_{side}", "VDD"], "servo load")
+    add_fold(c, side, fold, add)
 
+
+def add_fold(c, side, fold, add):
+    fold_n, fold_p = f"fold_n_{side}", f"fold_p_{side}"
     if not fold:
         return
     # fold: each half mirrored once more for the "-" outputs
     minus = ["ZAN", "ZANC"] if side == "A" else ["ZBN", "ZBNC"]
     outs = [name for name in minus if name in c.outputs]
-    secondary = side == "B" and "ZBPC" in c.outputs
+    secondary = side == "B" and "ZBPC" in c.outputs and not c.bp_direct
+    fold_n_mos, fold_p_mos = fold_devices(c, side)
     if secondary:
         outs_p, outs_n = outs + ["second_n_B"], outs + ["second_p_B"]
     else:
         outs_p, outs_n = list(outs), list(outs)
     if outs_p:
-        add(mirror_cell("p", c.fold_p, [1] * (len(outs_p) + 1)), [fold_p] + outs_p + ["VDD"], "fold p")
-        add(mirror_cell("n", c.fold_n, [1] * (len(outs_n) + 1)), [fold_n] + outs_n + ["VSS"], "fold n")
+        add(mirror_cell("p", fold_p_mos, [1] * (len(outs_p) + 1)), [fold_p] + outs_p + ["VDD"], "fold p")
+        add(mirror_cell("n", fold_n_mos, [1] * (len(outs_n) + 1)), [fold_n] + outs_n + ["VSS"], "fold n")
     if secondary:
-        add(mirror_cell("n", c.fold_n, [1, 1]), ["second_n_B", "ZBPC", "VSS"], "BP tap n")
-        add(mirror_cell("p", c.fold_p, [1, 1]), ["second_p_B", "ZBPC", "VDD"], "BP tap p")
+        add(mirror_cell("n", fold_n_mos, [1, 1]), ["second_n_B", "ZBPC", "VSS"], "BP tap n")
+        add(mirror_cell("p", fold_p_mos, [1, 1]), ["second_p_B", "ZBPC", "VDD"], "BP tap p")
+
+
+def output_devices(c, side):
+    if side == "B":
+        return c.nout_b or c.nout, c.pout_b or c.pout
+    return c.nout, c.pout
+
+
+def fold_devices(c, side):
+    """A port's fold mirrors; port B's follow its own output devices where those differ."""
+    if side == "B":
+        return (c.nout_b or c.fold_n), (c.pout_b or c.fold_p)
+    return c.fold_n, c.fold_p
 
 
 def ports(c):
-    check_outputs(c.outputs)
+    check_outputs(c.outputs, c.bp_direct)
     return INPUTS + [name for name in OUTPUTS if name in c.outputs] + ["IBIAS", "VDD", "VSS"]
 
 

@@ -154,13 +154,15 @@ def estimate(budget, c, corner, side="B"):
     vds = vdd / 2
     gates = loop_gates(c, side)
 
-    w_n, w_p = c.nout.width, c.pout.width
-    vgs_n = nmos.gate_voltage(budget.iq / w_n, c.nout.l, vds)
-    vsg_p = pmos.gate_voltage(budget.iq / w_p, c.pout.l, vds)
-    gm_n = nmos.lookup("gm", c.nout.l, vgs_n, vds) * w_n
-    gm_p = pmos.lookup("gm", c.pout.l, vsg_p, vds) * w_p
-    c_n = nmos.lookup("cgg", c.nout.l, vgs_n, vds) * w_n
-    c_p = pmos.lookup("cgg", c.pout.l, vsg_p, vds) * w_p
+    nout, pout = fdccii.output_devices(c, side)
+    iq = port_iq(budget, c, side)
+    w_n, w_p = nout.width, pout.width
+    vgs_n = nmos.gate_voltage(iq / w_n, nout.l, vds)
+    vsg_p = pmos.gate_voltage(iq / w_p, pout.l, vds)
+    gm_n = nmos.lookup("gm", nout.l, vgs_n, vds) * w_n
+    gm_p = pmos.lookup("gm", pout.l, vsg_p, vds) * w_p
+    c_n = nmos.lookup("cgg", nout.l, vgs_n, vds) * w_n
+    c_p = pmos.lookup("cgg", pout.l, vsg_p, vds) * w_p
 
     # native follower at its own current, body at VSS
     w_f = c.native.width
@@ -181,17 +183,31 @@ def estimate(budget, c, corner, side="B"):
     coupling = follower_gain * cc / (cc + gates * c_p + C_GATE_PARASITIC)
     gm_out = gm_n + coupling * gm_p
     # the servo pair's gate on the loop node, one side at half the servo tail
-    w_servo = c.servo_pair.w * c.servo_pair.fingers
-    vgs_servo = nmos.gate_voltage(c.servo_units * UNIT_CURRENT / 2 / w_servo, c.servo_pair.l, 0.3)
-    c_servo = nmos.lookup("cgg", c.servo_pair.l, vgs_servo, 0.3) * w_servo
+    c_servo = 0.0
+    if c.iq_source == "servo":
+        w_servo = c.servo_pair.w * c.servo_pair.fingers
+        vgs_servo = nmos.gate_voltage(c.servo_units * UNIT_CURRENT / 2 / w_servo, c.servo_pair.l, 0.3)
+        c_servo = nmos.lookup("cgg", c.servo_pair.l, vgs_servo, 0.3) * w_servo
     c_loop = gates * c_n + c_servo + C_LOOP_PARASITIC
     l_x = c_loop / (gm_out * gm_pair)
-    # each pair half looks into the other's source, so two pairs give ro of one device on the node
-    z_real = gds_pair / (gm_out * gm_pair)
+    # each pair half looks into the other's source, so two pairs give ro of one device on the node; folded,
+    # the NMOS mirror's output sets it
+    g_node = gds_pair
+    if c.input_stage == "folded":
+        w_load = c.nload.width
+        vgs_load = nmos.gate_voltage(c.fold_units * UNIT_CURRENT / w_load, c.nload.l, vgs_n)
+        g_node = nmos.lookup("gds", c.nload.l, vgs_load, vgs_n) * w_load
+    z_real = g_node / (gm_out * gm_pair)
 
     # fold diode node: three output-type PMOS gates driven by the diode's own gm
     fold_lag = math.degrees(math.atan(OMEGA * 3 * c_p / gm_p))
     return Estimate(corner, l_x, z_real, gm_out, gm_pair, c_loop, fold_lag, follower_gain)
+
+
+def port_iq(budget, c, side):
+    """A port's quiescent current: port B's outputs may be wider than port A's at the same gate voltage."""
+    nout, _ = fdccii.output_devices(c, side)
+    return budget.iq * nout.width / c.nout.width
 
 
 def peak_gates(budget, c):
@@ -229,22 +245,32 @@ def count(budget, c):
     parts = fdccii.instances(c)
 
     def drains(role):
-        # a bank's nets are G, S, drains and rail; a mirror's are IN, outputs and rail
-        return sum(len(p.nets) - (3 if role.startswith("output") else 1) for p in parts if p.role == role)
+        # a bank's nets are G, S, drains and rail; a mirror's are IN, outputs and rail, each at its port's Iq
+        total = 0.0
+        for p in parts:
+            if p.role == role:
+                side = "B" if p.nets[0].endswith("_B") else "A"
+                total += (len(p.nets) - (3 if role.startswith("output") else 1)) * port_iq(budget, c, side)
+        return total
 
-    return {
+    servo = c.iq_source == "servo"
+    branches = {
         "IBIAS": c.ibias_ua * 1e-6,
         "cascode bias": UNIT_CURRENT,
-        # the replica's diode, and its copy into the quiescent-gate diode
-        "quiescent replica": 2 * c.iq_units * UNIT_CURRENT,
-        "followers": 6 * budget.follower,
-        "input tails": 4 * budget.tail,
-        "gate buffers": 2 * budget.buffer,
-        "servo loads": 2 * c.servo_units * UNIT_CURRENT,
-        "class-AB outputs and copies": budget.iq * drains("output p"),
-        "folds": budget.iq * drains("fold p"),
-        "BP tap": budget.iq * drains("BP tap p"),
+        # servo: the replica's diode and its copy into the quiescent-gate diode; replica: the PMOS diode
+        "quiescent replica": (2 if servo else 1) * c.iq_units * UNIT_CURRENT,
+        "followers": 6 * c.follower_units * UNIT_CURRENT,
+        "input tails": 4 * c.tail_units * UNIT_CURRENT,
+        "gate buffers": 2 * c.buffer_units * UNIT_CURRENT,
+        "servo loads": 2 * c.servo_units * UNIT_CURRENT if servo else 0.0,
+        "class-AB outputs and copies": drains("output p"),
+        "folds": drains("fold p"),
+        "BP tap": drains("BP tap p"),
     }
+    if c.input_stage == "folded":
+        # the tails' current now comes through the fold sources; the diode and the fold current are extra
+        branches["fold sources"] = (1 + 4 * c.fold_units) * UNIT_CURRENT
+    return branches
 
 
 def degrees(l_x):

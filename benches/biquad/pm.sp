@@ -1,4 +1,4 @@
-* Biquad X loop phase margins with LP held and open, 0 and 0.5 pF at IN, at 0 and +-10 uA of DC input
+* Biquad X loop phase margins with LP held and open, 0, 0.5 and 2 pF at IN, at 0 and +-10 uA of DC input
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vdd/2}
 Ib vdd ibias 1u
@@ -19,7 +19,7 @@ Inode_b 0 x1.b dc 0 ac 0
 * We cut each X loop at its sense follower's output (xa_s, xb_s) without adding anything to the loop.
 * Seven AC runs, one unit test source each, are combined by superposition so that nodes a and b sit at AC
 * ground (the port's own loop, as in the sizing study), LP carries no AC current when it is open, and the
-* 0.5 pF at IN is taken out again for 0 pF. Between the X port (1) and the follower output (2) the loop gain
+* 0.5 pF at IN is taken out again for 0 pF, and 1.5 pF added for 2 pF. Between the X port (1) and the follower output (2) the loop gain
 * is then T = -z12 z21 / (z11 z22), Blackman's impedance ratio with node 2 held at AC ground.
 * Limits: T is the return ratio of the follower path, so a compensation capacitor from X into the cascode
 * stays closed inside it, as it does for a double injection at the follower's gate (the two agreed within
@@ -112,8 +112,8 @@ foreach bias 0 10u -10u
       end
     end
 
-    foreach cap 0.5p 0
-      * the 0 pF case takes the capacitor's admittance out at IN again
+    foreach cap 0.5p 0 2p
+      * the 0 pF and 2 pF cases take the difference from 0.5 pF out at IN again
       let removed = -j(2*pi*frequency)*(0.5p - $cap)
       let scale = removed/(1 + removed*xa_xa_{$lp})
       foreach run xa xb xa_s xb_s
@@ -124,6 +124,9 @@ foreach bias 0 10u -10u
       set cap_name = ""
       if $cap eq 0
         set cap_name = _0p
+      end
+      if $cap eq 2p
+        set cap_name = _2p
       end
 
       let loop_a = -xa_xa_s_z*xa_s_xa_z/(xa_xa_z*xa_s_xa_s_z)

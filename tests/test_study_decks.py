@@ -1,0 +1,124 @@
+import re
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+from barnacle import cputime
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "sat_margin"
+sys.path.insert(0, str(ROOT / "benches" / "biquad"))
+import sat_margin  # noqa: E402
+
+LOAD = "m.x1.xconveyor.x4.xm1.msky130_fd_pr__pfet_01v8_lvt"
+
+
+def run(tmp_path, monkeypatch, capsys, log="run.txt", cells="cells.spice", labelled=None):
+    """(exit code, figures, other output lines, stderr) of the post script on one run folder."""
+    if log:
+        shutil.copy(CASES / log, tmp_path / "run.log")
+    if cells:
+        shutil.copy(CASES / cells, tmp_path / "cells.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(sys, "argv", ["sat_margin.py", *([str(CASES / labelled)] if labelled else [])])
+    code = sat_margin.main()
+    out, err = capsys.readouterr()
+    figures, other = {}, []
+    for line in out.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name] = float(value)
+        else:
+            other.append(line)
+    return code, figures, other, err
+
+
+# least margin
+def test_whole_table(tmp_path, monkeypatch, capsys):
+    code, figures, other, _ = run(tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures == {"sat_margin_mv": pytest.approx(16.6), "sat_devices": 6}
+    assert other == [f"least margin at {LOAD}, instance x1.xconveyor.x4.xm1 (load), vds -0.1330 V, vdsat 0.1164 V"]
+
+
+@pytest.mark.parametrize("log", ["larger_first.txt", "smaller_first.txt"])
+def test_least_margin_in_either_order(tmp_path, monkeypatch, capsys, log):
+    code, figures, other, _ = run(tmp_path, monkeypatch, capsys, log)
+    assert code == 0
+    assert figures == {"sat_margin_mv": pytest.approx(25.0), "sat_devices": 2}
+    assert "x1.xconveyor.x3.xm2 (input pair)" in other[0]
+
+
+def test_pmos_signs(tmp_path, monkeypatch, capsys):
+    code, figures, other, _ = run(tmp_path, monkeypatch, capsys, "pmos.txt")
+    assert code == 0
+    assert figures["sat_margin_mv"] == pytest.approx(330.0)
+    assert LOAD in other[0]
+
+
+def test_one_nanoampere_threshold(tmp_path, monkeypatch, capsys):
+    code, figures, other, _ = run(tmp_path, monkeypatch, capsys, "current.txt")
+    assert code == 0
+    assert figures == {"sat_margin_mv": pytest.approx(53.9), "sat_devices": 2}
+    assert "x1.xconveyor.x1.xm3 (bias)" in other[0]
+
+
+def test_excluded_roles_left_out():
+    log, netlist = (CASES / "run.txt").read_text(), (CASES / "cells.spice").read_text()
+    listed = {device for device, _ in sat_margin.table(log)}
+    counted = {device for _, device, *_ in sat_margin.margins(log, netlist)}
+    # both conduct more than 1 nA and would set the least margin
+    for device in ("m.x1.xconveyor.x2.xm1.msky130_fd_pr__pfet_01v8_lvt", "m.x1.xconveyor.x5.xm1.msky130_fd_pr__nfet_01v8_lvt"):
+        assert device in listed - counted
+
+
+def test_roles_from_the_labelled_netlist(tmp_path, monkeypatch, capsys):
+    code, figures, _, _ = run(tmp_path, monkeypatch, capsys, cells="bare.spice", labelled="cells.spice")
+    assert code == 0
+    assert figures == {"sat_margin_mv": pytest.approx(16.6), "sat_devices": 6}
+
+
+# refused
+@pytest.mark.parametrize("files, reason", [
+    ({"log": None}, "run.log is missing"),
+    ({"cells": None}, "cells.spice is missing"),
+    ({"log": "no_table.txt"}, "no complete operating-point table"),
+    ({"log": "garbled.txt"}, "run.log line 42 is not part of a show table"),
+    ({"log": "none.txt"}, "no conveyor transistor conducts"),
+    ({"cells": "no_role.spice"}, "instance x1 of fdccii_nozap has no role comment"),
+    ({"cells": "bare.spice"}, "has no role comment"),
+    ({"labelled": "other.spice"}, "differs from the one in cells.spice"),
+])
+def test_refused(tmp_path, monkeypatch, capsys, files, reason):
+    code, figures, other, err = run(tmp_path, monkeypatch, capsys, **files)
+    assert code == 1
+    assert figures == {} and other == []
+    assert reason in err
+
+
+# deck conventions
+@pytest.mark.parametrize("name", ["sat.sp", "noise.sp", "startup.sp"])
+def test_deck_checks_its_operating_point_and_reports_cpu(name):
+    text = (ROOT / "benches" / "biquad" / name).read_text()
+    power_up = ".endc\n.include $ROOT/benches/biquad/power_up.inc\n.control\n"
+    check = ".endc\n.include $ROOT/benches/biquad/op_check.inc\n.control\n"
+    assert text.count(power_up) == 1 and text.count(check) == 1
+    first_analysis = re.search(r"^\s*(ac|tran|op|optran|noise|show)\b", text, flags=re.M)
+    first_figure = re.search(r"^\s*(meas|fourier|echo (?!op_)\S+ = |echo begin operating points)", text, flags=re.M)
+    assert text.index(power_up) < first_analysis.start()
+    assert text.index(check) < first_figure.start()
+    assert "\n".join([*cputime.CONTROL_LINES, ".endc", ".end"]) + "\n" in text
+
+
+def test_bias_off_leg_is_left_out_in_both_finger_directions(tmp_path, monkeypatch, capsys):
+    code, figures, _, _ = run(tmp_path, monkeypatch, capsys)
+    assert code == 0
+    counted = figures["sat_devices"]
+    # the mirror's output leg (xm2 drain, xm3 source) moved onto bias_off
+    cells = (CASES / "cells.spice").read_text().replace("X1 IBIAS tail VSS mirror", "X1 IBIAS bias_off VSS mirror")
+    (tmp_path / "cells.spice").write_text(cells)
+    code, figures, _, _ = run(tmp_path, monkeypatch, capsys, log=None, cells=None)
+    assert code == 0
+    assert figures["sat_devices"] == counted - 2

@@ -26,6 +26,7 @@ Outside CI:
 
     make sizing   # the sizing candidates' estimates, from the committed gm/ID tables
     make study    # every candidate through the FDCCII benches, with 40 samples at ss 1.08 V
+    make conveyor-study   # every conveyor attempt through the biquad's study benches, then its table and plot
     make gmid     # regenerate the gm/ID tables
     make mc SAMPLES=200   # the biquad's Monte Carlo bench with more samples at the 1.08 V corners
     make cputime          # each bench's CPU time in the last signoff run of every configuration
@@ -77,14 +78,15 @@ run the table of every bench's CPU time is printed (barnacle/cputime.py).
 | barnacle/primitives/ | one module a primitive (mirror, bank, pair, follower, resistor, mim, ring): parameter checks, drawing, SPICE, centroids, cell names |
 | barnacle/blocks/fdccii.py | the FDCCII netlist from the primitives, for any set of Z outputs |
 | barnacle/blocks/biquad.py | the Fig. 2 biquad netlist, with the transistor conveyor or the ideal matrix |
-| barnacle/sizing/ | gm/ID sweep and tables, sizing of the conveyor from its budget, the study of the candidates |
+| barnacle/sizing/ | gm/ID sweep and tables, sizing of the conveyor from its budget, the study of the candidates, and the conveyor study of the second version (conveyor_study.py) |
 | barnacle/checks/centroid.py | centroid coincidence of matched MOS gates, resistor bars and MiM plates, read from the GDS |
 | barnacle/checks/rings.py | guard-ring closure, read from the GDS |
 | barnacle/cputime.py | each bench's CPU time in a signoff run, read from its ngspice logs, against benches/cpu_budget.toml |
 | barnacle/build.py | builds the cells of a configuration into build/ |
 | benches/primitives/ | the testbench generators and the decks they write |
 | benches/fdccii/ | the FDCCII benches: supply, zout, xport, gains, startup, modes, swing |
-| benches/biquad/ | the biquad benches (ac, thd, supply, zout, mc, offset, conditions, settle, recover, pm), operating_point.inc that every one of them includes, ideal.toml for the same benches on the ideal matrix, and side_by_side.py for the table of both |
+| benches/biquad/ | the biquad benches (ac, thd, supply, zout, mc, offset, conditions, settle, recover, pm), power_up.inc and op_check.inc that every one of them includes, ideal.toml for the same benches on the ideal matrix, and side_by_side.py for the table of both; sat, noise and startup with sat_margin.py, run by the conveyor study and not yet by CI |
+| benches/study/ | mirror_lag.sp, a 1:1 PMOS mirror's phase at f0, against the gm/ID tables |
 | benches/cpu_budget.toml | each bench's CPU budget on the extracted netlist, and the slowdown assumed for it |
 | models/fdccii_ideal.va | the ideal FDCCII terminal matrix with every alpha and beta as a parameter, compiled into build/osdi/ |
 | barnacle/proof/ | equations (2) to (7) and their non-ideal forms, the proof decks' connections, and `make proof` |
@@ -100,6 +102,7 @@ doc/primitives.md describes the layouts and their results, doc/fdccii_sizing.md
 the conveyor, its sizing and its results. doc/design_review.rst keeps the review of
 the plan and the runs that cover it. doc/proof.md is the proof of the paper's
 equations on the ideal conveyor, and doc/biquad.md the filter and its results.
+doc/conveyor_study.md compares the second version's levers side by side.
 
 ## Build outputs
 

@@ -247,6 +247,14 @@ the tail node, as the plan asks, is the next step.
 | L_X of port A without ZAP, ss 1.08 V | 131 uH | not measured, the xport bench runs on the full cell |
 | resistive Z_X, ss 1.08 V and ff 1.2 V | 191 and 193 Ohm | -64 and +59 Ohm |
 | supply current, tt 1.2 V | 54.0 uA by count | 54.4 uA (supply bench) |
+| phase of a 1:1 pfet_01v8_lvt mirror of 6.4/4 um at 2 uA at f0, tt 1.2 V | 9.19 degrees lag (both gates' cgg against the diode's gm) | 8.73 degrees and 0.988 (benches/study/mirror_lag.sp) |
+
+The last row reproduces a point of the machine notes (8.7 degrees and 0.98 to
+0.99 for that mirror) with our own deck, and tests/test_conveyor_study.py holds
+the tables' estimate within 10 % of the simulated lag. The fold lag in the
+estimates above comes from the same tables in the same way. The second
+version's candidates are compared with their simulations in the conveyor study
+document.
 
 The count is checked by hand in tests/test_sizing.py and branch by branch against a
 tt operating point in tests/test_fdccii.py. The follower loads (1.19 uA), the gate
