@@ -66,14 +66,14 @@ def deck_text(name):
 
 
 @pytest.mark.parametrize("name", ["ac.sp", "conditions.sp", "offset.sp", "pm.sp", "recover.sp", "settle.sp",
-                                  "supply.sp", "thd.sp", "zout.sp"])
+                                  "supply.sp", "thd.sp", "zout.sp", "sat.sp", "noise.sp", "startup.sp"])
 def test_every_deck_checks_its_operating_point(name):
     text = deck_text(name)
     power_up = ".endc\n.include $ROOT/benches/biquad/power_up.inc\n.control\n"
     check = ".endc\n.include $ROOT/benches/biquad/op_check.inc\n.control\n"
     assert text.count(power_up) == 1 and text.count(check) == 1
-    first_analysis = re.search(r"^\s*(ac|tran|op|optran)\b", text, flags=re.M)
-    first_figure = re.search(r"^\s*(meas|fourier|echo (?!op_)\S+ = )", text, flags=re.M)
+    first_analysis = re.search(r"^\s*(ac|tran|op|optran|noise|show)\b", text, flags=re.M)
+    first_figure = re.search(r"^\s*(meas|fourier|echo (?!op_)\S+ = |echo begin operating points)", text, flags=re.M)
     assert text.index(power_up) < first_analysis.start()
     assert text.index(check) < first_figure.start()
 

@@ -185,6 +185,9 @@ def test_decks_end_their_control_block_with_the_cpu_lines():
         assert decks
         for deck in decks:
             assert ending in deck.read_text(), deck
+    # the study's biquad decks are not in a configuration yet
+    for deck in (ROOT / "benches" / "biquad").glob("*.sp"):
+        assert ending in deck.read_text(), deck
 
 
 # one real ngspice run

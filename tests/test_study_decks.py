@@ -1,11 +1,9 @@
-import re
 import shutil
 import sys
 from pathlib import Path
 
 import pytest
 
-from barnacle import cputime
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "sat_margin"
@@ -96,20 +94,6 @@ def test_refused(tmp_path, monkeypatch, capsys, files, reason):
     assert code == 1
     assert figures == {} and other == []
     assert reason in err
-
-
-# deck conventions
-@pytest.mark.parametrize("name", ["sat.sp", "noise.sp", "startup.sp"])
-def test_deck_checks_its_operating_point_and_reports_cpu(name):
-    text = (ROOT / "benches" / "biquad" / name).read_text()
-    power_up = ".endc\n.include $ROOT/benches/biquad/power_up.inc\n.control\n"
-    check = ".endc\n.include $ROOT/benches/biquad/op_check.inc\n.control\n"
-    assert text.count(power_up) == 1 and text.count(check) == 1
-    first_analysis = re.search(r"^\s*(ac|tran|op|optran|noise|show)\b", text, flags=re.M)
-    first_figure = re.search(r"^\s*(meas|fourier|echo (?!op_)\S+ = |echo begin operating points)", text, flags=re.M)
-    assert text.index(power_up) < first_analysis.start()
-    assert text.index(check) < first_figure.start()
-    assert "\n".join([*cputime.CONTROL_LINES, ".endc", ".end"]) + "\n" in text
 
 
 def test_bias_off_leg_is_left_out_in_both_finger_directions(tmp_path, monkeypatch, capsys):
