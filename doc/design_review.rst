@@ -394,7 +394,9 @@ goes into the generator and the biquad's rows in the next step.
        30 us, 100 us, 300 us and 1 ms ramps at ss 1.08 V, -40 C and releases
        nodes a and b from each rail pair there and at ff 1.2 V, 85 C. The
        first version latches after the three slow ramps and the releases to
-       (0, VDD) and (VDD, VDD) (546 mV), and every folded attempt recovers.
+       (0, VDD) and (VDD, VDD) (546 mV). Every folded attempt with the short
+       outputs recovers, and the folded one with L 2 um outputs is still
+       34 mV off 5 us after a release.
        The rows of the recover bench come with the next step.
    * - 28
      - The CI budget does not close on 2 cores: a 1 ms ramp at a 5 ns ceiling

@@ -214,14 +214,13 @@ def add_port(c, side, fold, add):
     w, l, bars = c.shift_r
     if c.iq_source == "replica":
         add(resistor.name(w, l, bars), ["iq_bias", gp, "VSS"], "gate bias")
-        return add_fold(c, side, fold, add)
-    add(resistor.name(w, l, bars), [f"servo_{side}", gp, "VSS"], "gate bias")
-
-    # DC servo of the PMOS gate, mirror-loaded for gain: it holds gn at the quiescent gate_q, so the
-    # NMOS half carries Iq and the PMOS half whatever X needs on top
-    add(pair.name("n", c.servo_pair.w, c.servo_pair.l, c.servo_pair.fingers),
-        ["gate_q", gn, f"servo_{side}", f"servo_m_{side}", f"servo_tail_{side}", "VSS"], "servo pair")
-    add(mirror_cell("p", c.servo_load, [1, 1]), [f"servo_m_{side}", f"servo_{side}", "VDD"], "servo load")
+    else:
+        add(resistor.name(w, l, bars), [f"servo_{side}", gp, "VSS"], "gate bias")
+        # DC servo of the PMOS gate, mirror-loaded for gain: it holds gn at the quiescent gate_q, so the
+        # NMOS half carries Iq and the PMOS half whatever X needs on top
+        add(pair.name("n", c.servo_pair.w, c.servo_pair.l, c.servo_pair.fingers),
+            ["gate_q", gn, f"servo_{side}", f"servo_m_{side}", f"servo_tail_{side}", "VSS"], "servo pair")
+        add(mirror_cell("p", c.servo_load, [1, 1]), [f"servo_m_{side}", f"servo_{side}", "VDD"], "servo load")
     add_fold(c, side, fold, add)
 
 

@@ -408,7 +408,7 @@ same coupling as before.
 | 24 | a floating class-AB control can't be biased | the sat bench prints PMOS gate less NMOS gate at each crossing: -215 to -257 mV at ss 1.08 V -40 C and +250 to +422 mV at 85 C over every attempt, so a drive between the gates must span both signs. THD at ff 1.2 V fell from 15.3 % to 0.9 % through the folded stage, not through the drive (drive attempt 14.9 %) |
 | 25 | the cold end of the input stage | the folded stage mends the hot end (every 85 C crossing holds). At ss 1.08 V -40 C the input tails sit 17 mV under saturation (replica attempts, 63 mV against 80.5 mV), and the cold-end shift is not built |
 | 26 | a Q sigma of 4.5 % does not give 38 of 40 | the mc line of every attempt prints the count, the mean and sigma of f0 and Q and the L_X spread against the yardstick (Q mean within 1.5 % of 1, Q sigma 3.5 %, f0 sigma 1.5 %). No attempt meets it |
-| 27 | the recovery set steps over the latch | the startup bench runs 30 us, 100 us, 300 us and 1 ms ramps at ss 1.08 V -40 C and releases from each rail pair there and at ff 1.2 V 85 C. The baseline latches (546 mV); every folded attempt recovers. It is a study bench and not yet a row |
+| 27 | the recovery set steps over the latch | the startup bench runs 30 us, 100 us, 300 us and 1 ms ramps at ss 1.08 V -40 C and releases from each rail pair there and at ff 1.2 V 85 C. The baseline latches (546 mV). Every folded attempt with short outputs recovers, and the folded one with L 2 um outputs is 34 mV off after a release. It is a study bench and not yet a row |
 | 28 | the CI budget on 2 cores | the study runs outside CI. Its startup runs take about 100 CPU s each at a 100 ns step ceiling during the ramps |
 
 ## Not run
