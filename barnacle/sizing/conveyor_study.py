@@ -6,7 +6,7 @@ import math
 import re
 import subprocess
 import sys
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from barnacle.blocks import biquad, fdccii
@@ -100,15 +100,6 @@ def pmos_wider(c, scale):
         return Mos(round(round(mos.w * scale / 0.005) * 0.005, 3), mos.l, mos.fingers)
 
     return replace(c, pout=wider(c.pout), fold_p=wider(c.fold_p), pout_b=wider(c.pout_b) if c.pout_b else None)
-
-
-def nmos_wider(c, scale):
-    """NMOS outputs, copies, folds and the quiescent replica wider by scale, so Iq stays where it was."""
-    def wider(mos):
-        return Mos(round(round(mos.w * scale / 0.005) * 0.005, 3), mos.l, mos.fingers)
-
-    return replace(c, nout=wider(c.nout), fold_n=wider(c.fold_n), nq_replica=wider(c.nq_replica),
-                   nout_b=wider(c.nout_b) if c.nout_b else None)
 
 
 def pmos_from(c, other):

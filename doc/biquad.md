@@ -183,11 +183,14 @@ with these figures, and no attempt on it was recorded in this change.
 | port A margin, LP held, 0.5 pF | 42.5 deg | 46.3 deg | 45.5 deg |
 | port A margin, LP open, 0.5 pF | -42.6 deg | -37.3 deg | -36.5 deg |
 | port A margin, LP open, 0 pF | 38.8 deg | 38.5 deg | 32.1 deg |
+| port A margin, LP held, 2 pF | 23.3 deg | 27.7 deg | 28.0 deg |
+| port A margin, LP open, 2 pF | -29.3 deg | -25.1 deg | -26.8 deg |
 | port B margin, every case | 55 to 59 deg | 55 to 59 deg | 55 to 68 deg |
 | 50 uA pulse into IN, error 5 us after | 549 mV | 0.001 mV | 562 mV |
 
 The table comes from `signoff sim` of the settle, pm and recover benches at
-three corners on the first version, and the signoff run of this change gives
+three corners on the first version (the 2 pF row from the conveyor study's
+baseline, whose pm deck gained that case), and the signoff run of this change gives
 the same figures within the tolerances of Benches below. Its worst figures are
 -45.4 degrees (pm, -180 at ff 1.2 V with +10 uA of DC input, see below),
 423 to 641 mV of ringing and 562 mV (recover). With LP held the
