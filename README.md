@@ -55,10 +55,14 @@ empty HOME:
 | 1cc3ee7 | 8 cores | 686 s | 105 s | 68 s | 62 s | 335 s | 34 s | 25 s |
 | ee16860 | 2 cores (`taskset -c 0,1`) | 2,136 s | 97 s | 198 s | 137 s | 1,432 s | 91 s | 107 s |
 | ee16860 | 8 cores | 857 s | 116 s | 80 s | 58 s | 442 s | 57 s | 25 s |
+| a8e7c8f | 2 cores (`taskset -c 0,1`) | 1,831 s | 119 s | 191 s | 130 s | 1,112 s | 101 s | 117 s |
+| a8e7c8f | 6 cores (`taskset -c 2-7`, beside the 2-core run) | 821 s | 127 s | 72 s | 76 s | 385 s | 43 s | 36 s |
 
 ee16860 adds two faults that each run a unit-test file. Its runs came at a
 slower time of this machine: the same biquad simulations took 2,650 CPU s on 2
-cores against 2,046 s for 1cc3ee7.
+cores against 2,046 s for 1cc3ee7. a8e7c8f adds the 2 pF cases to the pm bench and
+the unit tests of the conveyor study; its two runs shared the machine, each on
+its own cores.
 
 signoff runs a bench's corners and samples on every core that the process may
 use (its default -j is the size of the CPU affinity set). After each signoff
