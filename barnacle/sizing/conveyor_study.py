@@ -12,6 +12,7 @@ from pathlib import Path
 from barnacle.blocks import biquad, fdccii
 from barnacle.blocks.fdccii import Mos
 from barnacle.primitives.base import ParameterError
+from barnacle.sizing.conveyor import chosen, on_grid
 
 OUT = "build/conveyor_study"
 RESULTS = "doc/conveyor_study.csv"
@@ -19,7 +20,6 @@ SAMPLES = 40
 HOT, COLD = 85, -40
 SIX = ["tt_1v20", "tt_1v08", "ss_1v20", "ss_1v08", "ff_1v20", "ff_1v08"]
 CROSSINGS = [("tt_1v20", HOT), ("ff_1v20", HOT), ("ff_1v08", HOT), ("ss_1v08", COLD)]
-PEAK_RMS_UA = 10 / math.sqrt(2)
 
 
 @dataclass(frozen=True)
@@ -64,15 +64,14 @@ RUNS = [
 ]
 
 
-def baseline():
-    from barnacle.sizing.conveyor import chosen
-
-    return chosen()
+def scaled(mos, factor):
+    """The same device with its finger width scaled by factor, on the 5 nm grid."""
+    return Mos(on_grid(mos.w * factor), mos.l, mos.fingers)
 
 
 def at_length(mos, length):
-    """The same W/L at another L, on the 5 nm grid."""
-    return Mos(round(round(mos.w * length / mos.l / 0.005) * 0.005, 3), length, mos.fingers)
+    """The same W/L at another L."""
+    return replace(scaled(mos, length / mos.l), l=length)
 
 
 def short_outputs(c, length):
@@ -84,22 +83,15 @@ def short_outputs(c, length):
     return replace(c, **changed)
 
 
-def port_b_scaled(c, scale):
-    """Port B's outputs and folds wider by scale, so that it idles at scale times port A's current."""
-    nout, pout = c.nout_b or c.nout, c.pout_b or c.pout
-
-    def wider(mos):
-        return Mos(round(round(mos.w * scale / 0.005) * 0.005, 3), mos.l, mos.fingers)
-
-    return replace(c, nout_b=wider(nout), pout_b=wider(pout))
+def port_b_scaled(c, factor):
+    """Port B's outputs and folds wider by factor, so that it idles at factor times port A's current."""
+    return replace(c, nout_b=scaled(c.nout_b or c.nout, factor), pout_b=scaled(c.pout_b or c.pout, factor))
 
 
-def pmos_wider(c, scale):
-    """PMOS outputs, copies and folds wider by scale, both ports."""
-    def wider(mos):
-        return Mos(round(round(mos.w * scale / 0.005) * 0.005, 3), mos.l, mos.fingers)
-
-    return replace(c, pout=wider(c.pout), fold_p=wider(c.fold_p), pout_b=wider(c.pout_b) if c.pout_b else None)
+def pmos_wider(c, factor):
+    """PMOS outputs, copies and folds wider by factor, both ports."""
+    return replace(c, pout=scaled(c.pout, factor), fold_p=scaled(c.fold_p, factor),
+                   pout_b=scaled(c.pout_b, factor) if c.pout_b else None)
 
 
 def pmos_from(c, other):
@@ -113,8 +105,9 @@ def replica_biased(c):
 
 
 def attempts():
-    base = baseline()
+    base = chosen()
     bp = port_b_scaled(replace(base, bp_direct=True), 1.5)
+    folded_short_bp = short_outputs(replace(bp, input_stage="folded"), 1)
     return [
         Attempt("baseline", "first version", base, tuned=False),
         Attempt("bp_direct", "BP from port B's output gates, port B at 3 uA", bp),
@@ -124,23 +117,20 @@ def attempts():
         Attempt("short_bp", "outputs at L 1 um, BP from port B's output gates, port B at 3 uA", short_outputs(bp, 1)),
         Attempt("folded", "input stage folded into an NMOS mirror", replace(base, input_stage="folded")),
         Attempt("folded_short", "folded input stage, outputs at L 1 um", short_outputs(replace(base, input_stage="folded"), 1)),
-        Attempt("folded_short_bp", "folded input stage, outputs at L 1 um, BP from port B's gates",
-                short_outputs(replace(bp, input_stage="folded"), 1)),
+        Attempt("folded_short_bp", "folded input stage, outputs at L 1 um, BP from port B's gates", folded_short_bp),
         Attempt("folded_short_bp_ahuja", "as folded_short_bp, Ahuja capacitors of 392 fF",
-                replace(short_outputs(replace(bp, input_stage="folded"), 1), ahuja_c=(1, 14))),
+                replace(folded_short_bp, ahuja_c=(1, 14))),
         Attempt("folded_short_bp_ahuja11", "as folded_short_bp, Ahuja capacitors of 242 fF",
-                replace(short_outputs(replace(bp, input_stage="folded"), 1), ahuja_c=(1, 11))),
+                replace(folded_short_bp, ahuja_c=(1, 11))),
         Attempt("folded_short_bp25", "as folded_short_bp, port B at 2.5 uA",
                 short_outputs(replace(port_b_scaled(replace(base, bp_direct=True), 1.25), input_stage="folded"), 1)),
-        Attempt("folded_short_bp_wide", "as folded_short_bp, PMOS outputs twice as wide",
-                pmos_wider(short_outputs(replace(bp, input_stage="folded"), 1), 2)),
+        Attempt("folded_short_bp_wide", "as folded_short_bp, PMOS outputs twice as wide", pmos_wider(folded_short_bp, 2)),
         Attempt("replica", "as folded_short_bp, Iq from a PMOS replica in place of the servo",
-                replica_biased(short_outputs(replace(bp, input_stage="folded"), 1))),
+                replica_biased(folded_short_bp)),
         Attempt("replica_plong", "as replica, PMOS outputs, copies, folds and replica back at L 2 um",
-                replica_biased(pmos_from(short_outputs(replace(bp, input_stage="folded"), 1), bp))),
+                replica_biased(pmos_from(folded_short_bp, bp))),
         Attempt("combined", "folded input stage, outputs at L 1 um, BP from port B's gates, Ahuja capacitors "
-                "of 392 fF, Iq from a PMOS replica",
-                replica_biased(replace(short_outputs(replace(bp, input_stage="folded"), 1), ahuja_c=(1, 14)))),
+                "of 392 fF, Iq from a PMOS replica", replica_biased(replace(folded_short_bp, ahuja_c=(1, 14)))),
     ]
 
 
