@@ -7,7 +7,7 @@ TESTS ?= tests
 SAMPLES ?= 100
 CPUTIME := $(PY) -m barnacle.cputime --budget benches/cpu_budget.toml
 
-.PHONY: all views osdi conditions ideal centroid rings sizing study conveyor-study gmid mc unit proof signoff cputime pending test clean
+.PHONY: all views osdi conditions noise ideal centroid rings sizing study compensation conveyor-study gmid mc unit proof signoff cputime pending test clean
 
 all: views signoff
 
@@ -55,6 +55,11 @@ study: $(VENV)/stamp
 
 # outside CI: every conveyor attempt in the biquad through the study benches (several hours on 8 cores),
 # then doc/conveyor_study.csv and its plot
+# the biquad's leads and node a's capacitor, centred over corners, temperatures and samples; the printed
+# fields go into biquad.Filter by hand
+compensation: views
+	$(PY) -m barnacle.sizing.conveyor_study --spread
+
 conveyor-study: views
 	$(PY) -m barnacle.sizing.conveyor_study --out build/conveyor_study
 	$(PY) doc/conveyor_study_plot.py
@@ -70,6 +75,10 @@ mc: views
 # datasheet figures outside the rows: LP open, VCM through 100 Ohm, -10 uA and +10 uA of DC input
 conditions: views
 	signoff sim signoff/biquad.toml conditions --schematic --out build/signoff/biquad_conditions
+
+# datasheet noise at every corner
+noise: views
+	signoff sim signoff/biquad.toml noise --schematic --out build/signoff/biquad_noise
 
 # the biquad's benches on the ideal matrix, and both beside each other (after signoff run signoff/biquad.toml)
 IDEAL_BENCHES := ac supply thd mc offset thd_mc conditions settle recover
@@ -117,7 +126,7 @@ test: $(VENV)/stamp
 	  echo "CPU time of build/signoff/$$(basename $$config .toml):"; \
 	  $(CPUTIME) build/signoff/$$(basename $$config .toml) || status=1; \
 	done; \
-	for target in conditions ideal; do \
+	for target in conditions noise ideal; do \
 	  start=$$(date +%s); $(MAKE) --no-print-directory $$target || status=1; \
 	  echo "--- make $$target: $$(( $$(date +%s) - start )) s"; \
 	done; \

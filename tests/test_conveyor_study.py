@@ -126,11 +126,14 @@ def test_pm_line_takes_the_worst_port_and_corner(tmp_path, order):
     assert line["pm_worst"] == 30.0
 
 
-def sat_run(root, run, margin, error, instance="x1.xconveyor.x32.xm1", role="input pair"):
+def sat_run(root, run, margin, error, instance="x1.xconveyor.x32.xm1", role="input pair", trough=None):
     folder = write_run(root, "sat", run, f"quiescent_error_mv = {error}\n")
-    (folder / "post.log").write_text(f"sat_margin_mv = {margin}\nsat_devices = 280\n"
-                                     f"least margin at m.{instance}.msky130, instance {instance} ({role}), "
-                                     "vds 0.1 V, vdsat 0.05 V\n")
+    trough = margin + 10 if trough is None else trough
+    text = f"sat_margin_mv = {min(margin, trough)}\nsat_devices = 280\n"
+    for point, value, name in (("quiescent", margin, instance), ("trough", trough, "x1.xconveyor.x7.xm2")):
+        text += (f"sat_margin_{point}_mv = {value}\nleast margin at {point}: m.{name}.msky130, instance {name} "
+                 f"({role if point == 'quiescent' else 'tail'}), vds 0.1 V, vdsat 0.05 V\n")
+    (folder / "post.log").write_text(text)
 
 
 @pytest.mark.parametrize("first, second", [(("tt_1v20", 80, 3.0), ("ff_1v20", 49.9, 575.0)),
@@ -139,8 +142,15 @@ def test_sat_line_names_the_least_margin_and_the_largest_loop_error(tmp_path, fi
     sat_run(tmp_path / "one", *first)
     sat_run(tmp_path / "two", *second)
     line = study.sat_line([tmp_path / "one", tmp_path / "two"])
-    assert line == {"sat_mv": 49.9, "sat_where": "ff_1v20 x32 (input pair)", "loop_error_mv": 575.0,
+    assert line == {"sat_mv": 49.9, "sat_where": "ff_1v20 quiescent x32 (input pair)", "loop_error_mv": 575.0,
                     "loop_error_where": "ff_1v20"}
+
+
+@pytest.mark.parametrize("quiescent, trough, where", [(80, 40, "trough x7 (tail)"), (40, 80, "quiescent x32 (input pair)")])
+def test_sat_line_takes_the_trough_where_it_is_lower(tmp_path, quiescent, trough, where):
+    sat_run(tmp_path, "tt_1v20", quiescent, 1.0, trough=trough)
+    line = study.sat_line([tmp_path])
+    assert line["sat_mv"] == 40 and line["sat_where"] == f"tt_1v20 {where}"
 
 
 def test_sat_line_without_the_device_line_fails(tmp_path):
@@ -198,9 +208,16 @@ def test_gate_area_of_a_generated_pair_by_hand():
 
 # attempts and compensation
 
-def test_baseline_is_the_chosen_conveyor():
+def test_baseline_is_the_first_version_and_the_chosen_attempt_the_default():
+    from barnacle.sizing import conveyor
+
     (base,) = [attempt for attempt in study.attempts() if attempt.name == "baseline"]
-    assert biquad.schematic(base.biquad()) == biquad.schematic(biquad.Filter())
+    first = replace(biquad.Filter(), design=conveyor.first(), **dict(study.compensation(1.0, 22.3)))
+    assert biquad.schematic(base.biquad()) == biquad.schematic(first)
+    (chosen,) = [attempt for attempt in study.attempts() if attempt.name == "folded_short_bp20"]
+    assert chosen.conveyor == conveyor.chosen()
+    default = biquad.schematic(biquad.Filter())
+    assert biquad.schematic(replace(biquad.Filter(), design=chosen.conveyor)) == default
 
 
 def test_every_attempt_builds(monkeypatch):
@@ -216,7 +233,9 @@ def test_every_attempt_builds(monkeypatch):
 
 
 def test_at_length_keeps_w_over_l():
-    mos = study.at_length(fdccii.Mos(4.75, 2, 4), 1)
+    from barnacle.sizing.conveyor import at_length
+
+    mos = at_length(fdccii.Mos(4.75, 2, 4), 1)
     assert mos == fdccii.Mos(2.375, 1, 4)
 
 
@@ -225,9 +244,10 @@ def test_compensation_keeps_the_leads_above_their_least_length_and_drops_a_small
     assert parse_name(fields["node_a_lead"])[1]["l"] == study.LEAD_MIN
     assert parse_name(fields["node_b_lead"])[1]["l"] == study.LEAD_MIN
     assert fields["node_a_cap"] is None
+    # the first version's compensation
     fields = dict(study.compensation(1.0, 22.3))
-    assert fields == {"node_a_lead": biquad.Filter().node_a_lead, "node_b_lead": biquad.Filter().node_b_lead,
-                      "node_a_cap": biquad.Filter().node_a_cap}
+    assert fields == {"node_a_lead": "res_w2p85_l3p25_s1_n1", "node_b_lead": "res_w2p85_l2_s1_n1",
+                      "node_a_cap": "mim_2_w22p3_l22p3"}
 
 
 def test_config_text_names_every_bench_and_refuses_another_cell(tmp_path):
@@ -346,3 +366,74 @@ def test_a_large_node_capacitor_takes_more_units():
     assert params["w"] <= study.SIDE_MAX
     assert sum(params["units"]) * params["w"] ** 2 == pytest.approx(3000, rel=0.01)
     assert parse_name(dict(study.compensation(1.0, 29.0))["node_a_cap"])[1]["units"] == [2]
+
+
+# compensation centred over the spread
+
+def spread_runs(root, values, samples=None):
+    """ac runs named as signoff names them with --at temp=..., and mc samples beside them."""
+    for run, (f0, q) in values.items():
+        write_run(root / "ac", "ac", run, f"f0_ratio = {f0}\nq = {q}\n")
+    for corner, pairs in (samples or {}).items():
+        for number, (f0, q) in enumerate(pairs, 1):
+            write_run(root / "mc", "mc", f"{corner}_sample_{number}", f"f0_ratio = {f0}\nq = {q}\n")
+
+
+SPREAD = {"tt_1v08_temp_27.0": (1.00, 1.00), "ss_1v08_temp_27.0": (0.98, 1.02), "ff_1v08_temp_27.0": (1.02, 0.98),
+          "ss_1v08_temp_-40.0": (0.96, 1.05), "ff_1v20_temp_85.0": (1.04, 0.95)}
+
+
+def test_spread_adds_each_corner_mean_and_keeps_its_shift(tmp_path):
+    samples = {"tt_1v08": [(0.99, 1.05), (1.01, 1.07)], "ss_1v08": [(0.97, 1.08), (0.99, 1.10)],
+               "ff_1v08": [(1.01, 1.00), (1.03, 1.02)]}
+    spread_runs(tmp_path, SPREAD, samples)
+    f0s, qs, shift = study.spread_values(tmp_path / "ac", tmp_path / "mc")
+    assert len(f0s) == len(qs) == len(SPREAD) + 3
+    # means against the 27 C runs: tt q 1.06 - 1.00, ss q 1.09 - 1.02
+    assert shift["tt_1v08"] == pytest.approx((0.0, 0.06))
+    assert shift["ss_1v08"] == pytest.approx((0.0, 0.07))
+    assert max(qs) == pytest.approx(1.09) and min(qs) == pytest.approx(0.95)
+    # a trial point borrows the shift
+    spread_runs(tmp_path / "trial", {run: (f0 + 0.01, q) for run, (f0, q) in SPREAD.items()})
+    f0s, qs, again = study.spread_values(tmp_path / "trial" / "ac", mc_shift=shift)
+    assert again == shift and max(qs) == pytest.approx(1.09) and max(f0s) == pytest.approx(1.05)
+
+
+def test_spread_without_a_27_c_run_fails(tmp_path):
+    spread_runs(tmp_path, {"ss_1v08_temp_-40.0": (0.96, 1.05)}, {"ss_1v08": [(0.97, 1.08), (0.99, 1.10)]})
+    with pytest.raises(ParameterError, match="no 27 C ac run"):
+        study.spread_values(tmp_path / "ac", mc_shift={"ss_1v08": (0.0, 0.05)})
+
+
+def test_spread_with_a_garbled_or_missing_figure_fails(tmp_path):
+    spread_runs(tmp_path, SPREAD)
+    (tmp_path / "ac" / "spec" / "ac" / "tt_1v08_temp_27.0" / "run.log").write_text("f0_ratio = 1.0\nq = abc\n")
+    with pytest.raises(ParameterError, match="unparsed"):
+        study.spread_values(tmp_path / "ac")
+    (tmp_path / "ac" / "spec" / "ac" / "tt_1v08_temp_27.0" / "run.log").write_text("f0_ratio = 1.0\n")
+    with pytest.raises(ParameterError, match="printed no q"):
+        study.spread_values(tmp_path / "ac")
+
+
+@pytest.mark.parametrize("values", [[0.95, 1.05, 1.0], [1.05, 0.95, 1.0]])
+def test_middle_of_the_spread_in_either_order(values):
+    assert study.middle(values) == pytest.approx(1.0)
+
+
+def linear(scale, area):
+    """A made-up linear filter: f0 falls with the capacitor, q rises with the leads."""
+    return 1 + 0.1 * (scale - 0.5) - 2e-4 * (area - 300), 1 - 0.3 * (scale - 0.5) + 1e-4 * (area - 300)
+
+
+def test_newton_reaches_the_root_of_a_linear_filter_in_one_step():
+    scale, area = 0.8, 200.0
+    results = [linear(scale, area), linear(scale * 1.2, area), linear(scale, area + study.AREA_STEP)]
+    assert study.newton(scale, area, results) == pytest.approx((0.5, 300.0))
+
+
+def test_newton_holds_its_range_and_refuses_a_flat_filter():
+    scale, area = 0.06, 5.0
+    steep = [(1.5, 1.0), (1.5 + 0.012, 1.0), (1.5, 1.0 + 1e-3)]
+    assert study.newton(scale, area, steep)[0] == 0.05
+    with pytest.raises(ParameterError, match="no step"):
+        study.newton(0.5, 300.0, [(1.0, 1.0)] * 3)

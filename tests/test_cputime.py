@@ -171,8 +171,8 @@ def test_project_budgets_cover_every_bench():
     for name in ("primitives", "fdccii", "biquad"):
         with open(ROOT / "signoff" / f"{name}.toml", "rb") as handle:
             benches = {bench["name"] for bench in tomllib.load(handle)["bench"]}
-        # conditions runs under make conditions, a signoff sim that prints no table
-        benches.discard("conditions")
+        # conditions and noise run under make conditions and make noise, signoff sims that print no table
+        benches -= {"conditions", "noise"}
         assert benches <= set(cputime.read_budget(ROOT / "benches" / "cpu_budget.toml", name)[1]), name
     assert budgets["slowdown"] == 4
 
@@ -185,7 +185,7 @@ def test_decks_end_their_control_block_with_the_cpu_lines():
         assert decks
         for deck in decks:
             assert ending in deck.read_text(), deck
-    # the study's biquad decks are not in a configuration yet
+    # and every biquad deck, whether a configuration runs it or not
     for deck in (ROOT / "benches" / "biquad").glob("*.sp"):
         assert ending in deck.read_text(), deck
 

@@ -15,11 +15,12 @@ import pytest
 from barnacle import blocks
 from barnacle.blocks import fdccii
 from barnacle.primitives import ParameterError, parse_name
-from barnacle.sizing.conveyor import chosen
+from barnacle.sizing.conveyor import chosen, first
 
 PIN_TABLE = ["Y1", "Y2", "Y3", "Y4", "XA", "XB", "ZAP", "ZAN", "ZBP", "ZBN", "ZBPC", "ZANC", "ZBNC",
              "IBIAS", "VDD", "VSS"]
 FULL = chosen()
+FIRST = first()
 NOZAP = FULL.with_outputs([name for name in fdccii.OUTPUTS if name != "ZAP"])
 DESIGNS = pytest.mark.parametrize("design", [FULL, NOZAP], ids=["fdccii", "fdccii_nozap"])
 FOLLOWER_OUTPUTS = {f"{name.lower()}_s": name for name in fdccii.INPUTS}
@@ -187,7 +188,7 @@ def test_pair_grouping(design):
     for part in parts(design, "input pair"):
         inp, inn, positive, negative, tail, bulk = part.nets
         side = positive[-1]
-        assert positive == f"gn_{side}" and negative == f"m_{side}" and bulk == "VSS"
+        assert positive == f"fg_{side}" and negative == f"fm_{side}" and bulk == "VSS"
         grouping.setdefault(side, []).append((FOLLOWER_OUTPUTS[inp], FOLLOWER_OUTPUTS[inn]))
         tails.append(tail)
     assert grouping == {"A": [("Y1", "XA"), ("Y3", "Y2")], "B": [("Y2", "XB"), ("Y4", "Y1")]}
@@ -200,9 +201,8 @@ def test_pair_grouping(design):
 def test_loop_node_carries_only_its_own_loads(design, side, switch_drain):
     terminals, devices = flat(design)
     loads = Counter((t.role, t.port) for t in terminals if t.net == f"gn_{side}")
-    assert loads == Counter({("output n", "G"): 1, ("gate buffer", "IN"): 1, ("input pair", "DP"): 2,
-                             ("load cascode", "D1"): 1, ("bias-off switch", switch_drain): 1,
-                             ("servo pair", "INN"): 1})
+    assert loads == Counter({("output n", "G"): 1, ("gate buffer", "IN"): 1, ("fold cascode", "D1"): 1,
+                             ("load", "OUT1"): 1, ("bias-off switch", switch_drain): 1, ("servo pair", "INN"): 1})
 
     # at device level too: only the NMOS outputs, the buffer's native device and the servo pair have a gate there
     gates = {(d.role, d.model) for d in devices if d.mos and d.gate == f"gn_{side}"}
@@ -276,20 +276,19 @@ R_X = 10e3
 # a weak 0.84/20 um device that its 1 uA sink holds off, so it counts as nothing.
 BRANCH_UA = {
     "cascode bias": 1.0,
+    "fold sources": 1.0,
     "quiescent replica": 1.0,
     "bias-off pull-up": 0.0,
     "follower": 1.0,
     "gate buffer": 2.0,
     "servo load": 0.5,
-    "load": 2.0,
     "output p": 2.0,
     "fold p": 2.0,
-    "BP tap p": 2.0,
 }
-# The count for the full cell, 54 uA: IBIAS 1, cascode bias 1, replica diode and copy 2 x 1, six followers 6,
-# two gate buffers 2 x 2, two servo loads 2 x 2 x 0.5, four tails through the loads 4 x 2, PMOS output units 2 x 3 x 2,
-# fold p 3 x 2 (port A) + 4 x 2 (port B), BP tap p 2 x 2.
-HAND_COUNT_UA = 54.0
+# The count for the full cell, 55 uA: IBIAS 1, cascode bias 1, fold sources 1 + 4 x 3 (tail and fold current),
+# replica diode and copy 2 x 1, six followers 6, two gate buffers 2 x 2, two servo loads 2 x 2 x 0.5, PMOS
+# outputs 3 x 2 (port A: X, ZAP, fold) + 4 x 2 (port B: X, ZBP, ZBPC, fold), fold p 3 x 2 + 3 x 2.
+HAND_COUNT_UA = 55.0
 
 
 def branches(part):
@@ -308,6 +307,9 @@ def expected_ua(part, x_current_ua=None):
     offset through the 10 kOhm) each fold branch carries it on top of the quiescent current.
     """
     unit = BRANCH_UA[part.role]
+    if part.role == "fold sources":
+        # the bank's ratios are in units of the diode's 1 uA
+        return sum(parse_name(part.cell)[1]["ratios"]) * unit
     if part.role == "fold p" and x_current_ua is not None:
         unit += x_current_ua[side_of(part)]
     return branches(part) * unit
@@ -446,10 +448,6 @@ def branch_currents(operating_point, role):
 
 
 MISSES = {
-    "follower": "each follower load is one 2 um finger, not four of the reference's 0.5 um fingers; at tt it "
-                "carries 1.19 uA, 15 % of it from the finger width and 4 % from its higher Vds",
-    "gate buffer": "each buffer load is one 4 um finger, not eight of the reference's 0.5 um fingers; at tt it "
-                   "carries 2.52 uA, not 2 uA",
     "servo load": "the servo pair's sources sit 60 to 100 mV above VSS, so its bias tap runs below saturation "
                   "and each servo carries 0.73 uA at tt, not 1 uA",
 }
@@ -488,9 +486,9 @@ def test_peak_gates_against_the_full_conveyor(tmp_path):
 
 
 # study options of the generator
-BP_DIRECT = replace(FULL, bp_direct=True, nout_b=fdccii.Mos(1.5, 2, 4), pout_b=fdccii.Mos(7.125, 2, 4))
-FOLDED = replace(FULL, input_stage="folded")
-REPLICA = replace(FOLDED, iq_source="replica", pq_replica=fdccii.Mos(FULL.pout.w, FULL.pout.l, 2))
+BP_DIRECT = replace(FIRST, bp_direct=True, nout_b=fdccii.Mos(1.5, 2, 4), pout_b=fdccii.Mos(7.125, 2, 4))
+FOLDED = replace(FIRST, input_stage="folded")
+REPLICA = replace(FOLDED, iq_source="replica", pq_replica=fdccii.Mos(FIRST.pout.w, FIRST.pout.l, 2))
 OPTIONS = pytest.mark.parametrize("design", [BP_DIRECT, FOLDED, REPLICA], ids=["bp_direct", "folded", "replica"])
 
 

@@ -18,7 +18,7 @@ import follower as bench  # noqa: E402
 from helpers import assert_refused
 
 SWEEP = ["follower_w4_l0p5_f1_lw1_ll2", "follower_w10_l0p5_f1_lw1_ll2", "follower_w10_l0p5_f2_lw1_ll2",
-         "follower_w20_l0p5_f4_lw1_ll2"]
+         "follower_w20_l0p5_f4_lw1_ll2", "follower_w10_l0p5_f1_lw2_ll2_lf4"]
 NATIVE = "sky130_fd_pr__nfet_03v3_nvt"
 LOAD = "sky130_fd_pr__nfet_01v8_lvt"
 
@@ -51,6 +51,9 @@ def read(cell, tmp_path):
     ("follower_w10_l0p5_f1_lw1_ll0p34", "load_l"),
     ("follower_w10_l0p5_f1_lw0p415_ll2", "load_w"),
     ("follower_w10_l0p5_lw1_ll2", "name"),
+    ("follower_w10_l0p5_f1_lw1_ll2_lf0", "load_fingers"),
+    ("follower_w10_l0p5_f1_lw1_ll2_lf3", "load_w"),
+    ("follower_w10_l0p5_f1_lw1_ll2_lf4", "load_w"),
 ])
 def test_bad_input_names_parameter_and_writes_nothing(tmp_path, cellname, parameter):
     assert_refused(cellname, parameter, tmp_path)
@@ -85,7 +88,11 @@ def test_spice_lists_exactly_the_devices(cellname):
     devices = [line.split()[1:] for line in lines if line.startswith("X")]
     finger = params["w"] / params["fingers"]
     native = [f"VDD IN OUT VSS {NATIVE} w={finger:g} l={params['l']:g}".split()] * params["fingers"]
-    load = [f"OUT BIAS VSS VSS {LOAD} w={params['load_w']:g} l={params['load_l']:g}".split()]
+    fingers = params.get("load_fingers", 1)
+    load = [f"OUT BIAS VSS VSS {LOAD} w={params['load_w'] / fingers:g} l={params['load_l']:g}".split(),
+            f"VSS BIAS OUT VSS {LOAD} w={params['load_w'] / fingers:g} l={params['load_l']:g}".split()]
+    # the load's fingers alternate their drain and source
+    load = [load[k % 2] for k in range(fingers)]
     assert sorted(devices) == sorted(native + load)
 
 
@@ -121,7 +128,7 @@ def test_native_gates_lie_inside_the_thick_oxide(tmp_path, cellname):
     assert (native - hvi).is_empty()
     assert (native - region(125, 20)).is_empty()
     assert (native - region(125, 44)).is_empty()
-    assert thin.count() == 1 and (thin & hvi).is_empty()
+    assert thin.count() == primitives.parse_name(cellname)[1]["load_fingers"] and (thin & hvi).is_empty()
     # no diffusion or tap straddles the hvi edge (hvdifftap.21)
     active = region(65, 20) + region(65, 44)
     assert (active.interacting(hvi) - hvi).is_empty()
@@ -144,7 +151,9 @@ def test_centroids_match_the_gates_in_the_gds(tmp_path):
 def test_names_round_trip():
     assert name(10, 0.5, 2, 1, 2) == "follower_w10_l0p5_f2_lw1_ll2"
     assert primitives.parse_name("follower_w2p5_l0p55_f1_lw0p42_ll0p35") == (
-        "follower", {"w": 2.5, "l": 0.55, "fingers": 1, "load_w": 0.42, "load_l": 0.35})
+        "follower", {"w": 2.5, "l": 0.55, "fingers": 1, "load_w": 0.42, "load_l": 0.35, "load_fingers": 1})
+    assert name(10, 0.5, 1, 2, 2, 4) == "follower_w10_l0p5_f1_lw2_ll2_lf4"
+    assert primitives.parse_name("follower_w10_l0p5_f1_lw4_ll2_lf8")[1]["load_fingers"] == 8
     for cellname in SWEEP:
         assert primitives.from_name(cellname).name == cellname
 

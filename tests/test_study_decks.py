@@ -13,10 +13,29 @@ import sat_margin  # noqa: E402
 LOAD = "m.x1.xconveyor.x4.xm1.msky130_fd_pr__pfet_01v8_lvt"
 
 
-def run(tmp_path, monkeypatch, capsys, log="run.txt", cells="cells.spice", labelled=None):
-    """(exit code, figures, other output lines, stderr) of the post script on one run folder."""
+def with_trough(text, scale=1.0):
+    """The log with its table repeated as the trough's, every vds scaled."""
+    lines = text.split("\n")
+    start, end = lines.index("begin operating points"), lines.index("end operating points")
+    copied = []
+    for line in lines[start + 1:end]:
+        words = line.split()
+        if len(words) == 2 and words[0] == "vds":
+            line = line.replace(words[1], f"{float(words[1]) * scale:.4g}")
+        copied.append(line)
+    return "\n".join(lines + ["begin operating points at the trough", *copied, "end operating points at the trough", ""])
+
+
+def run(tmp_path, monkeypatch, capsys, log="run.txt", cells="cells.spice", labelled=None, trough=1.0):
+    """(exit code, figures, other output lines, stderr) of the post script on one run folder.
+
+    The fixture's table is repeated as the trough's with its vds scaled by trough, or left alone where trough
+    is None."""
     if log:
-        shutil.copy(CASES / log, tmp_path / "run.log")
+        text = (CASES / log).read_text()
+        if trough is not None and "begin operating points\n" in text and "end operating points" in text:
+            text = with_trough(text, trough)
+        (tmp_path / "run.log").write_text(text)
     if cells:
         shutil.copy(CASES / cells, tmp_path / "cells.spice")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -33,19 +52,26 @@ def run(tmp_path, monkeypatch, capsys, log="run.txt", cells="cells.spice", label
     return code, figures, other, err
 
 
+def same(margin, devices):
+    """Figures where the trough's table equals the quiescent one."""
+    return {"sat_margin_mv": pytest.approx(margin), "sat_devices": devices,
+            "sat_margin_quiescent_mv": pytest.approx(margin), "sat_margin_trough_mv": pytest.approx(margin)}
+
+
 # least margin
 def test_whole_table(tmp_path, monkeypatch, capsys):
     code, figures, other, _ = run(tmp_path, monkeypatch, capsys)
     assert code == 0
-    assert figures == {"sat_margin_mv": pytest.approx(16.6), "sat_devices": 6}
-    assert other == [f"least margin at {LOAD}, instance x1.xconveyor.x4.xm1 (load), vds -0.1330 V, vdsat 0.1164 V"]
+    assert figures == same(16.6, 6)
+    assert other == [f"least margin at {point}: {LOAD}, instance x1.xconveyor.x4.xm1 (load), vds -0.1330 V, vdsat 0.1164 V"
+                     for point in ("quiescent", "trough")]
 
 
 @pytest.mark.parametrize("log", ["larger_first.txt", "smaller_first.txt"])
 def test_least_margin_in_either_order(tmp_path, monkeypatch, capsys, log):
     code, figures, other, _ = run(tmp_path, monkeypatch, capsys, log)
     assert code == 0
-    assert figures == {"sat_margin_mv": pytest.approx(25.0), "sat_devices": 2}
+    assert figures == same(25.0, 2)
     assert "x1.xconveyor.x3.xm2 (input pair)" in other[0]
 
 
@@ -59,7 +85,7 @@ def test_pmos_signs(tmp_path, monkeypatch, capsys):
 def test_one_nanoampere_threshold(tmp_path, monkeypatch, capsys):
     code, figures, other, _ = run(tmp_path, monkeypatch, capsys, "current.txt")
     assert code == 0
-    assert figures == {"sat_margin_mv": pytest.approx(53.9), "sat_devices": 2}
+    assert figures == same(53.9, 2)
     assert "x1.xconveyor.x1.xm3 (bias)" in other[0]
 
 
@@ -75,7 +101,7 @@ def test_excluded_roles_left_out():
 def test_roles_from_the_labelled_netlist(tmp_path, monkeypatch, capsys):
     code, figures, _, _ = run(tmp_path, monkeypatch, capsys, cells="bare.spice", labelled="cells.spice")
     assert code == 0
-    assert figures == {"sat_margin_mv": pytest.approx(16.6), "sat_devices": 6}
+    assert figures == same(16.6, 6)
 
 
 # refused
@@ -106,3 +132,21 @@ def test_bias_off_leg_is_left_out_in_both_finger_directions(tmp_path, monkeypatc
     code, figures, _, _ = run(tmp_path, monkeypatch, capsys, log=None, cells=None)
     assert code == 0
     assert figures["sat_devices"] == counted - 2
+
+
+# the trough
+@pytest.mark.parametrize("scale, least", [(0.5, "trough"), (1.5, "quiescent")])
+def test_least_of_the_quiescent_point_and_the_trough(tmp_path, monkeypatch, capsys, scale, least):
+    code, figures, other, _ = run(tmp_path, monkeypatch, capsys, trough=scale)
+    assert code == 0
+    assert figures["sat_margin_mv"] == pytest.approx(min(figures["sat_margin_quiescent_mv"], figures["sat_margin_trough_mv"]))
+    assert figures["sat_margin_quiescent_mv"] == pytest.approx(16.6)
+    # vds -0.133 V scaled against vdsat 0.1164 V
+    assert figures["sat_margin_trough_mv"] == pytest.approx((0.133 * scale - 0.1164) * 1e3, abs=0.1)
+    assert figures["sat_margin_mv"] == figures[f"sat_margin_{least}_mv"]
+
+
+def test_missing_trough_table_fails(tmp_path, monkeypatch, capsys):
+    code, figures, other, err = run(tmp_path, monkeypatch, capsys, trough=None)
+    assert code == 1 and figures == {} and other == []
+    assert "no complete operating-point table at the trough" in err

@@ -19,11 +19,12 @@ class Filter:
     capacitors: str = mim.name([8, 8], 24.85, 24.85, ring=True)
     # 1 MOhm from LP to VCM, so node b keeps DC feedback with LP open
     lp_hold: str = resistor.name(0.35, 13.5, 10)
-    # in series with C2 and C1: leads for the X ports' and folds' lag at f0
-    node_a_lead: str = resistor.name(2.85, 3.25, 1)
-    node_b_lead: str = resistor.name(2.85, 2, 1)
-    # the leads lift the loop gain at f0, so node a carries 2 pF more to bring f0 back
-    node_a_cap: str = mim.name(2, 22.3, 22.3)
+    # In series with C2 and C1, leads for the X ports' and folds' lag at f0. The leads lift the loop gain at
+    # f0, so node a carries more capacitance to bring f0 back. All three come from make compensation, which
+    # centres f0 and Q over the six corners at -40, 27 and 85 C and the Monte Carlo means.
+    node_a_lead: str = resistor.name(2.85, 1.6, 1)
+    node_b_lead: str = resistor.name(2.85, 0.985, 1)
+    node_a_cap: str = mim.name(2, 17.015, 17.015)
     conveyor: str = CONVEYOR
     hp_taps: tuple = TAPS
     # a study candidate's conveyor in place of the chosen one (fdccii.Conveyor)

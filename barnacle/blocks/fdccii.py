@@ -87,7 +87,8 @@ class Instance:
 
 
 def follower_cell(native, load_units, unit):
-    return follower.name(native.w, native.l, native.fingers, unit.width * load_units, unit.l)
+    # the load in the bias unit's own fingers, so that it carries load_units times IBIAS at every corner
+    return follower.name(native.w, native.l, native.fingers, unit.width * load_units, unit.l, unit.fingers * load_units)
 
 
 def bank_cell(kind, mos, ratios):

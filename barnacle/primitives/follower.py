@@ -7,7 +7,7 @@ from barnacle.primitives import lvt
 from barnacle.primitives.base import NUMBER, Cell, ParameterError, count, mos_size, nm, number_text, number_value
 from barnacle.tech import DEVICES, GRID
 
-PATTERN = re.compile(rf"follower_w{NUMBER}_l{NUMBER}_f(\d+)_lw{NUMBER}_ll{NUMBER}")
+PATTERN = re.compile(rf"follower_w{NUMBER}_l{NUMBER}_f(\d+)_lw{NUMBER}_ll{NUMBER}(?:_lf(\d+))?")
 PORTS = ["IN", "OUT", "BIAS", "VDD", "VSS"]
 # IN runs beside OUT alone, which follows it, and BIAS beside the VSS rail
 TRACKS = ["IN", "OUT", "VDD", "BIAS"]
@@ -39,28 +39,36 @@ def native_size(w, l, fingers):
     return device, finger, length
 
 
-def load_size(load_w, load_l):
+def load_size(load_w, load_l, load_fingers=1):
+    """The load's entry, finger width and L in nm; its fingers split load_w on the grid."""
     try:
-        return mos_size(LOAD, load_w, load_l)
+        count("load_fingers", load_fingers)
+        total = nm("w", load_w)
+        if total % load_fingers or (total // load_fingers) % GRID:
+            raise ParameterError("w", f"{load_w} um does not split into {load_fingers} fingers on the {GRID} nm grid")
+        return mos_size(LOAD, total / load_fingers / 1000, load_l)
     except ParameterError as error:
-        message = str(error).split(": ", 1)[1]
-        raise ParameterError(f"load_{error.parameter}", message) from None
+        message = str(error).split(": ", 1)[1] if ": " in str(error) else str(error)
+        parameter = error.parameter if error.parameter.startswith("load_") else f"load_{error.parameter}"
+        raise ParameterError(parameter, message) from None
 
 
-def follower(w, l, fingers, load_w, load_l):
+def follower(w, l, fingers, load_w, load_l, load_fingers=1):
     """IN drives the native gate, OUT is its source and the load's drain, BIAS the load's gate."""
     count("fingers", fingers)
     native, finger_w, native_l = native_size(w, l, fingers)
-    load, load_w_nm, load_l_nm = load_size(load_w, load_l)
+    load, load_w_nm, load_l_nm = load_size(load_w, load_l, load_fingers)
 
     # drains on the outer strips keep OUT's junction area to the inner, shared strips
     native_strips = ["VDD" if index % 2 == 0 else "OUT" for index in range(fingers + 1)]
+    load_strips = ["VSS" if index % 2 == 0 else "OUT" for index in range(load_fingers + 1)]
     rows = [
-        Row(load["model"], "n", load_w_nm, load_l_nm, [Finger("BIAS", "A", "0")], ["VSS", "OUT"]),
+        Row(load["model"], "n", load_w_nm, load_l_nm, [Finger("BIAS", "A", "0") for _ in range(load_fingers)],
+            load_strips),
         Row(native["model"], "n", finger_w, native_l, [Finger("IN", "A", "1") for _ in range(fingers)],
             native_strips, native=True),
     ]
-    cellname = name(w, l, fingers, load_w, load_l)
+    cellname = name(w, l, fingers, load_w, load_l, load_fingers)
     design, devices = build_rows(cellname, rows, "VSS", TRACKS)
     for device in devices:
         if device.source == "VDD":
@@ -68,15 +76,17 @@ def follower(w, l, fingers, load_w, load_l):
     return Cell(cellname, "follower", design, devices, PORTS, lvt.centroids(devices, ["load", "native"]), rings=1)
 
 
-def name(w, l, fingers, load_w, load_l):
+def name(w, l, fingers, load_w, load_l, load_fingers=1):
+    """load_w is the load's total width; a load of one finger keeps the name without _lf."""
     return (f"follower_w{number_text(w)}_l{number_text(l)}_f{fingers}"
-            f"_lw{number_text(load_w)}_ll{number_text(load_l)}")
+            f"_lw{number_text(load_w)}_ll{number_text(load_l)}" + (f"_lf{load_fingers}" if load_fingers != 1 else ""))
 
 
 def parse(match):
-    w, l, fingers, load_w, load_l = match.groups()
+    w, l, fingers, load_w, load_l, load_fingers = match.groups()
     return {"w": number_value(w), "l": number_value(l), "fingers": int(fingers),
-            "load_w": number_value(load_w), "load_l": number_value(load_l)}
+            "load_w": number_value(load_w), "load_l": number_value(load_l),
+            "load_fingers": int(load_fingers) if load_fingers else 1}
 
 
 build = follower

@@ -3,7 +3,7 @@
 import argparse
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from barnacle.blocks import fdccii
 from barnacle.blocks.fdccii import Conveyor, Mos
@@ -46,14 +46,25 @@ class Budget:
     pair_gm_id: float = 19.5
     # side of one MiM plate from X into the load cascode's source, um
     ahuja: float = 8.0
+    # outputs, copies, folds and the NMOS replica drawn at this L at the W/L sized for out_l (speed at the
+    # crossover for twice the mismatch), or None
+    short_l: float = None
+    # port B's quiescent current where it differs from port A's, by wider outputs and folds
+    port_b_iq: float = None
+    input_stage: str = "mirror"
+    bp_direct: bool = False
 
 
 CANDIDATES = [
     Budget("attempt 1"),
     Budget("attempt 2: halves at 2.5 %", sigma_n=0.025, sigma_p=0.025),
     Budget("attempt 3: 3 uA tails, 1.5 uA branches", iq=1.5e-6, tail=3e-6),
+    # the conveyor study's folded_short_bp20
+    Budget("second version: folded input stage, outputs at L 1 um, BP from port B's gates",
+           short_l=1.0, input_stage="folded", bp_direct=True),
 ]
-CHOSEN = CANDIDATES[0]
+FIRST = CANDIDATES[0]
+CHOSEN = CANDIDATES[3]
 
 UNIT_CURRENT = 1e-6
 
@@ -118,15 +129,50 @@ def size(budget):
     replica = Mos(on_grid(w_p * UNIT_CURRENT / budget.iq), budget.out_l, FINGERS)
     nq_replica = Mos(on_grid(w_n * FINGERS * UNIT_CURRENT / budget.iq / 2), budget.out_l, 2)
     servo_load = Mos(finger_width(w_p * FINGERS * UNIT_CURRENT / 2 / budget.iq), budget.out_l, FINGERS)
-    return Conveyor(tail_units=units(budget.tail, "tail"), follower_units=units(budget.follower, "follower"),
-                    buffer_units=units(budget.buffer, "buffer"), iq_units=1, pair=Mos(pair_w, budget.pair_l, FINGERS),
-                    nq_replica=nq_replica, servo_load=servo_load,
-                    nout=nout, pout=pout, iq_replica=replica, fold_n=nout, fold_p=pout,
-                    ahuja_c=(1, budget.ahuja) if budget.ahuja else None, name=budget.name)
+    c = Conveyor(tail_units=units(budget.tail, "tail"), follower_units=units(budget.follower, "follower"),
+                 buffer_units=units(budget.buffer, "buffer"), iq_units=1, pair=Mos(pair_w, budget.pair_l, FINGERS),
+                 nq_replica=nq_replica, servo_load=servo_load,
+                 nout=nout, pout=pout, iq_replica=replica, fold_n=nout, fold_p=pout,
+                 ahuja_c=(1, budget.ahuja) if budget.ahuja else None, name=budget.name,
+                 input_stage=budget.input_stage, bp_direct=budget.bp_direct)
+    if budget.port_b_iq is not None:
+        c = port_b_scaled(c, budget.port_b_iq / budget.iq)
+    if budget.short_l is not None:
+        c = short_outputs(c, budget.short_l)
+    return c
+
+
+def scaled(mos, factor):
+    """The same device with its finger width scaled by factor, on the 5 nm grid."""
+    return Mos(on_grid(mos.w * factor), mos.l, mos.fingers)
+
+
+def at_length(mos, length):
+    """The same W/L at another L."""
+    return replace(scaled(mos, length / mos.l), l=length)
+
+
+def short_outputs(c, length):
+    """Outputs, copies, folds and the NMOS quiescent replica at length L, each at its own W/L."""
+    changed = {name: at_length(getattr(c, name), length) for name in ("nout", "pout", "fold_n", "fold_p", "nq_replica")}
+    for name in ("nout_b", "pout_b"):
+        if getattr(c, name) is not None:
+            changed[name] = at_length(getattr(c, name), length)
+    return replace(c, **changed)
+
+
+def port_b_scaled(c, factor):
+    """Port B's outputs and folds wider by factor, so that it idles at factor times port A's current."""
+    return replace(c, nout_b=scaled(c.nout_b or c.nout, factor), pout_b=scaled(c.pout_b or c.pout, factor))
 
 
 def chosen():
     return size(CHOSEN)
+
+
+def first():
+    """The first version, which the conveyor study keeps as its baseline."""
+    return size(FIRST)
 
 
 @dataclass

@@ -12,7 +12,7 @@ from pathlib import Path
 from barnacle.blocks import biquad, fdccii
 from barnacle.blocks.fdccii import Mos
 from barnacle.primitives.base import ParameterError
-from barnacle.sizing.conveyor import chosen, on_grid
+from barnacle.sizing.conveyor import chosen, first, port_b_scaled, scaled, short_outputs
 
 OUT = "build/conveyor_study"
 RESULTS = "doc/conveyor_study.csv"
@@ -61,31 +61,8 @@ RUNS = [
     Run("supply_mc", "supply_mc", ("tt_1v20", "ss_1v20", "ff_1v20")),
     Run("pm", "pm", ("tt_1v20", "ss_1v08", "ff_1v20")),
     Run("noise", "noise", ("tt_1v20",)),
+    Run("zout", "zout", tuple(SIX)),
 ]
-
-
-def scaled(mos, factor):
-    """The same device with its finger width scaled by factor, on the 5 nm grid."""
-    return Mos(on_grid(mos.w * factor), mos.l, mos.fingers)
-
-
-def at_length(mos, length):
-    """The same W/L at another L."""
-    return replace(scaled(mos, length / mos.l), l=length)
-
-
-def short_outputs(c, length):
-    """Outputs, copies, folds and the quiescent replica at length L, each at its own W/L."""
-    changed = {name: at_length(getattr(c, name), length) for name in ("nout", "pout", "fold_n", "fold_p", "nq_replica")}
-    for name in ("nout_b", "pout_b"):
-        if getattr(c, name) is not None:
-            changed[name] = at_length(getattr(c, name), length)
-    return replace(c, **changed)
-
-
-def port_b_scaled(c, factor):
-    """Port B's outputs and folds wider by factor, so that it idles at factor times port A's current."""
-    return replace(c, nout_b=scaled(c.nout_b or c.nout, factor), pout_b=scaled(c.pout_b or c.pout, factor))
 
 
 def pmos_wider(c, factor):
@@ -105,11 +82,12 @@ def replica_biased(c):
 
 
 def attempts():
-    base = chosen()
+    base = first()
     bp = port_b_scaled(replace(base, bp_direct=True), 1.5)
     folded_short_bp = short_outputs(replace(bp, input_stage="folded"), 1)
+    bp25 = short_outputs(replace(port_b_scaled(replace(base, bp_direct=True), 1.25), input_stage="folded"), 1)
     return [
-        Attempt("baseline", "first version", base, tuned=False),
+        Attempt("baseline", "first version", base, filter=compensation(1.0, 22.3), tuned=False),
         Attempt("bp_direct", "BP from port B's output gates, port B at 3 uA", bp),
         Attempt("short", "outputs, copies and folds at L 1 um", short_outputs(base, 1)),
         Attempt("drive", "gate buffer at 4 uA, coupling doubled", replace(base, buffer_units=4, shift_c=(8, 15.65))),
@@ -122,8 +100,7 @@ def attempts():
                 replace(folded_short_bp, ahuja_c=(1, 14))),
         Attempt("folded_short_bp_ahuja11", "as folded_short_bp, Ahuja capacitors of 242 fF",
                 replace(folded_short_bp, ahuja_c=(1, 11))),
-        Attempt("folded_short_bp25", "as folded_short_bp, port B at 2.5 uA",
-                short_outputs(replace(port_b_scaled(replace(base, bp_direct=True), 1.25), input_stage="folded"), 1)),
+        Attempt("folded_short_bp25", "as folded_short_bp, port B at 2.5 uA", bp25),
         Attempt("folded_short_bp_wide", "as folded_short_bp, PMOS outputs twice as wide", pmos_wider(folded_short_bp, 2)),
         Attempt("replica", "as folded_short_bp, Iq from a PMOS replica in place of the servo",
                 replica_biased(folded_short_bp)),
@@ -131,6 +108,19 @@ def attempts():
                 replica_biased(pmos_from(folded_short_bp, bp))),
         Attempt("combined", "folded input stage, outputs at L 1 um, BP from port B's gates, Ahuja capacitors "
                 "of 392 fF, Iq from a PMOS replica", replica_biased(replace(folded_short_bp, ahuja_c=(1, 14)))),
+        # output impedance: port B back at 2 uA
+        Attempt("folded_short_bp20", "as folded_short_bp, port B at 2 uA (the chosen second version)",
+                short_outputs(replace(base, bp_direct=True, input_stage="folded"), 1)),
+        Attempt("folded_short_bp20_servo_wide", "as folded_short_bp20, servo pair four times as wide",
+                replace(short_outputs(replace(base, bp_direct=True, input_stage="folded"), 1),
+                        servo_pair=Mos(2, 1, 4))),
+        # saturation margin: servo tails and the input tails at the cold trough
+        Attempt("servo_wide", "as folded_short_bp25, servo pair four times as wide",
+                replace(bp25, servo_pair=Mos(2, 1, 4))),
+        Attempt("native_narrow", "as folded_short_bp25, native followers of 4/0.5 um",
+                replace(bp25, native=Mos(4, 0.5, 1))),
+        Attempt("servo_wide_native_narrow", "as folded_short_bp25, both",
+                replace(bp25, servo_pair=Mos(2, 1, 4), native=Mos(4, 0.5, 1))),
     ]
 
 
@@ -147,6 +137,7 @@ BIQUAD_BENCHES = {
     "sat": ("benches/biquad/sat.sp", {"post": "python3 benches/biquad/sat_margin.py {folder}/biquad.spice"}),
     "startup": ("benches/biquad/startup.sp", {}),
     "noise": ("benches/biquad/noise.sp", {}),
+    "zout": ("benches/biquad/zout.sp", {}),
 }
 
 
@@ -464,7 +455,7 @@ def startup_line(cold_folder, hot_folder):
     return line
 
 
-LEAST_AT = re.compile(r"least margin at \S+, instance (\S+) \(([^)]*)\)")
+LEAST_AT = re.compile(r"least margin at (quiescent|trough): \S+, instance (\S+) \(([^)]*)\)")
 
 
 def sat_line(folders):
@@ -474,12 +465,13 @@ def sat_line(folders):
         runs = read_runs(folder, "sat")
         for run in runs:
             post = Path(folder) / "spec" / "sat" / run / "post.log"
-            match = LEAST_AT.search(post.read_text()) if post.is_file() else None
-            if not match:
-                raise ParameterError("sat", f"{post} names no device")
-            instance = match.group(1).split(".")
-            where = f"{run} {instance[2] if len(instance) > 2 else match.group(1)} ({match.group(2)})"
-            found.append((one(runs, run, "sat_margin_mv"), where))
+            named = {m.group(1): m for m in LEAST_AT.finditer(post.read_text())} if post.is_file() else {}
+            if set(named) != {"quiescent", "trough"}:
+                raise ParameterError("sat", f"{post} names no device at {'the quiescent point' if 'quiescent' not in named else 'the trough'}")
+            for point, match in named.items():
+                instance = match.group(2).split(".")
+                where = f"{run} {point} {instance[2] if len(instance) > 2 else match.group(2)} ({match.group(3)})"
+                found.append((one(runs, run, f"sat_margin_{point}_mv"), where))
             errors.append((one(runs, run, "quiescent_error_mv"), run))
     value, where = least(found)
     error, error_where = greatest(errors)
@@ -771,6 +763,21 @@ def keep_compensation(attempt, folder):
     (Path(folder) / "tuned.txt").write_text(" ".join([conveyor_key(attempt)] + values) + "\n")
 
 
+def newton(scale, area, results):
+    """The next (lead scale, capacitor area) from (f0, q) at the point, at 1.2 times the scale and at
+    AREA_STEP more area, for f0 and q of 1; held to 0.05 to 3 and 0 to 3600 um^2."""
+    (f0, q), (f0_s, q_s), (f0_c, q_c) = results
+    # Jacobian columns: d/d scale and d/d area
+    a11, a12 = (f0_s - f0) / (0.2 * scale), (f0_c - f0) / AREA_STEP
+    a21, a22 = (q_s - q) / (0.2 * scale), (q_c - q) / AREA_STEP
+    det = a11 * a22 - a12 * a21
+    if abs(det) < 1e-12:
+        raise ParameterError("tune", f"no step from {results}")
+    d_scale = ((1 - f0) * a22 - a12 * (1 - q)) / det
+    d_area = (a11 * (1 - q) - a21 * (1 - f0)) / det
+    return min(max(scale + d_scale, 0.05), 3.0), min(max(area + d_area, 0.0), 3600.0)
+
+
 def tune(attempt, folder, jobs, log, rounds=2):
     """Newton steps on (lead scale, capacitor area) for f0_ratio and q centred at 1 over the six corners."""
     kept = kept_compensation(attempt, folder)
@@ -793,22 +800,97 @@ def tune(attempt, folder, jobs, log, rounds=2):
             text, _ = process.communicate()
             log.write(text)
             results.append(centre(out))
-        (f0, q), (f0_s, q_s), (f0_c, q_c) = results
-        log.write(f"round {number}: scale {scale:.3f} area {area:.0f}: f0 {f0:.4f} q {q:.4f}\n")
-        # Jacobian columns: d/d scale and d/d area
-        a11, a12 = (f0_s - f0) / (0.2 * scale), (f0_c - f0) / AREA_STEP
-        a21, a22 = (q_s - q) / (0.2 * scale), (q_c - q) / AREA_STEP
-        det = a11 * a22 - a12 * a21
-        if abs(det) < 1e-12:
-            raise ParameterError("tune", f"no step from {results}")
-        d_scale = ((1 - f0) * a22 - a12 * (1 - q)) / det
-        d_area = (a11 * (1 - q) - a21 * (1 - f0)) / det
-        scale = min(max(scale + d_scale, 0.05), 3.0)
-        area = min(max(area + d_area, 0.0), 3600.0)
+        log.write(f"round {number}: scale {scale:.3f} area {area:.0f}: f0 {results[0][0]:.4f} q {results[0][1]:.4f}\n")
+        scale, area = newton(scale, area, results)
     log.write(f"tuned: scale {scale:.3f} area {area:.0f}\n")
     tuned = replace(attempt, filter=compensation(scale, math.sqrt(area)))
     keep_compensation(tuned, folder)
     return tuned
+
+
+TEMPS = (COLD, 27, HOT)
+MC_CORNERS = ("tt_1v08", "ss_1v08", "ff_1v08")
+
+
+def spread_values(folder, mc_folder=None, mc_shift=None):
+    """f0_ratio and q of every ac run in folder, with each 1.08 V corner's Monte Carlo mean beside them.
+
+    The means come from mc_folder's samples, or else from the corner's own value plus mc_shift[corner], the
+    (f0, q) that mismatch moved the mean by at the last point where the samples ran. Returns (f0s, qs, shift).
+    """
+    runs = read_runs(folder, "ac")
+    f0s = [one(runs, run, "f0_ratio") for run in runs]
+    qs = [one(runs, run, "q") for run in runs]
+    at_27 = {corner_of(run): run for run in runs if run.endswith("temp_27.0") or run in SIX}
+    shift = {}
+    if mc_folder is not None:
+        mc = read_runs(mc_folder, "mc")
+        for corner in MC_CORNERS:
+            names = samples(mc, corner)
+            f0_mean = mean_sigma([one(mc, run, "f0_ratio") for run in names])[0]
+            q_mean = mean_sigma([one(mc, run, "q") for run in names])[0]
+            base = at_27.get(corner)
+            if base is None:
+                raise ParameterError("runs", f"no 27 C ac run at {corner} in {folder}")
+            shift[corner] = (f0_mean - one(runs, base, "f0_ratio"), q_mean - one(runs, base, "q"))
+    elif mc_shift is not None:
+        shift = mc_shift
+    for corner, (df0, dq) in shift.items():
+        if corner not in at_27:
+            raise ParameterError("runs", f"no 27 C ac run at {corner} in {folder}")
+        f0s.append(one(runs, at_27[corner], "f0_ratio") + df0)
+        qs.append(one(runs, at_27[corner], "q") + dq)
+    return f0s, qs, shift
+
+
+def tune_spread(attempt, folder, jobs, log, rounds=2, start=None):
+    """Newton steps on (lead scale, capacitor area) that put the middle of f0_ratio's and q's spread at 1.
+
+    The spread is over the six corners at -40, 27 and 85 C and the 40-sample mean at each 1.08 V corner.
+    The samples run at each round's own point; the two trial points borrow its mismatch shift.
+    """
+    scale, area = start or (1.0, 22.3 ** 2)
+
+    def run_ac(sub):
+        out = sub / "runs" / "ac"
+        command = ["signoff", "sim", str(sub / "biquad.toml"), "ac", "--schematic", "--corner", ",".join(SIX),
+                   "--at", "temp=" + ",".join(str(t) for t in TEMPS), "-j", str(max(1, jobs // 3)), "--out", str(out)]
+        return subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True), out
+
+    def run_mc(sub):
+        out = sub / "runs" / "mc"
+        command = ["signoff", "sim", str(sub / "biquad.toml"), "mc", "--schematic", "--corner", ",".join(MC_CORNERS),
+                   "-j", str(jobs), "--out", str(out)]
+        result = subprocess.run(command, capture_output=True, text=True)
+        log.write(result.stdout + result.stderr)
+        return out
+
+    history = []
+    for number in range(rounds + 1):
+        points = [(scale, area)] if number == rounds else [(scale, area), (scale * 1.2, area), (scale, area + AREA_STEP)]
+        subs = []
+        for index, (trial_scale, trial_area) in enumerate(points):
+            trial = replace(attempt, filter=compensation(trial_scale, math.sqrt(max(trial_area, 0))))
+            subs.append(build(trial, Path(folder) / f"spread{number}_{index}"))
+        processes = [run_ac(sub) for sub in subs]
+        for process, _ in processes:
+            log.write(process.communicate()[0])
+        mc_out = run_mc(subs[0])
+        f0s, qs, shift = spread_values(processes[0][1], mc_out)
+        results = [(middle(f0s), middle(qs))]
+        for _, out in processes[1:]:
+            f0s_t, qs_t, _ = spread_values(out, mc_shift=shift)
+            results.append((middle(f0s_t), middle(qs_t)))
+        (f0, q) = results[0]
+        history.append((scale, area, f0, q, min(f0s), max(f0s), min(qs), max(qs)))
+        log.write(f"spread round {number}: scale {scale:.3f} area {area:.0f}: f0 {min(f0s):.4f} to {max(f0s):.4f} "
+                  f"(middle {f0:.4f}), q {min(qs):.4f} to {max(qs):.4f} (middle {q:.4f})\n")
+        log.flush()
+        if number == rounds:
+            break
+        scale, area = newton(scale, area, results)
+    tuned = replace(attempt, filter=compensation(scale, math.sqrt(area)))
+    return tuned, history
 
 
 def main(argv=None):
@@ -820,18 +902,34 @@ def main(argv=None):
     parser.add_argument("--read", action="store_true", help="read the runs already in --out, simulate nothing")
     parser.add_argument("--untuned", action="store_true", help="keep the first version's compensation")
     parser.add_argument("--tables", action="store_true", help="print the results file as tables, simulate nothing")
+    parser.add_argument("--spread", action="store_true", help="centre the chosen design's compensation over the "
+                        "corners at -40, 27 and 85 C and the Monte Carlo means, and print the filter fields")
     parser.add_argument("-j", "--jobs", type=int, default=8)
     args = parser.parse_args(argv)
     if args.tables:
         print(tables(read_results(args.results)))
         return 0
-    chosen = [a for a in attempts() if not args.attempt or a.name in args.attempt]
+    if args.spread:
+        attempt = Attempt("chosen", "the chosen conveyor", chosen())
+        folder = Path(args.out) / "spread"
+        folder.mkdir(parents=True, exist_ok=True)
+        current = biquad.Filter()
+        start = (float(re.search(r"_l(\d+p?\d*)_", current.node_a_lead).group(1).replace("p", ".")) / LEAD_A,
+                 (float(re.search(r"_w(\d+p?\d*)_", current.node_a_cap).group(1).replace("p", ".")) ** 2)
+                 if current.node_a_cap else 0.0)
+        with open(folder / "spread.log", "a") as log:
+            tuned, history = tune_spread(attempt, folder, args.jobs, log, start=start)
+        for scale, area, f0, q, f0_lo, f0_hi, q_lo, q_hi in history:
+            print(f"scale {scale:.3f} area {area:.0f} um2: f0 {f0_lo:.4f} to {f0_hi:.4f}, q {q_lo:.4f} to {q_hi:.4f}")
+        print("filter fields: " + ", ".join(f"{name} = {value}" for name, value in tuned.filter))
+        return 0
+    picked = [a for a in attempts() if not args.attempt or a.name in args.attempt]
     runs = [r for r in RUNS if not args.run or r.key in args.run]
-    if not chosen or not runs:
+    if not picked or not runs:
         raise SystemExit("no attempt or no run chosen")
 
     lines, failed = [], []
-    for attempt in chosen:
+    for attempt in picked:
         folder = Path(args.out) / attempt.name
         folder.mkdir(parents=True, exist_ok=True)
         if not args.read:

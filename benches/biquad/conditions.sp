@@ -1,4 +1,4 @@
-* Biquad outside the specification's rows: LP open, VCM through 100 Ohm, and -10 uA and +10 uA of DC input
+* Biquad outside the specification's rows: LP open, VCM through 100 Ohm, -10 uA and +10 uA of DC input, C_IN
 Vdd vdd 0 {vdd}
 * The loads hold their taps on the block's VCM net, behind Rvcm, as a shared reference would.
 Vcm vcmref 0 {vdd/2}
@@ -23,11 +23,12 @@ op
 .include $ROOT/benches/biquad/op_check.inc
 .control
 
-foreach case lp_open vcm_100 dc_minus_10u dc_plus_10u
-  * LP held, VCM ideal, no DC input, and the sweep of the ac bench
+foreach case lp_open vcm_100 dc_minus_10u dc_plus_10u cin_0p cin_1p cin_2p
+  * LP held, VCM ideal, no DC input, 0.5 pF at IN, and the sweep of the ac bench
   alter rlp = 1m
   alter rvcm = 1m
   alter iin = 0
+  alter cin = 0.5p
   set start = 159.15e3
   set held = 1
 
@@ -49,6 +50,18 @@ foreach case lp_open vcm_100 dc_minus_10u dc_plus_10u
   strcmp differs "$case" dc_plus_10u
   if $differs = 0
     alter iin = 10u
+  end
+  strcmp differs "$case" cin_0p
+  if $differs = 0
+    alter cin = 1f
+  end
+  strcmp differs "$case" cin_1p
+  if $differs = 0
+    alter cin = 1p
+  end
+  strcmp differs "$case" cin_2p
+  if $differs = 0
+    alter cin = 2p
   end
 
   * DC voltages, and the LP current where LP is held

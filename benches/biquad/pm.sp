@@ -42,6 +42,7 @@ set runs = ( xa xb xa_s xb_s a b lp )
 set sources = ( iin ixb ixa_s ixb_s inode_a inode_b vlp )
 set bias_names = ( "" _p10 _n10 )
 set first = 1
+set worst_2p = 180
 
 foreach bias 0 10u -10u
   set bias_name = "$bias_names[1]"
@@ -148,13 +149,21 @@ foreach bias 0 10u -10u
         else
           echo pm_{$case}_deg = -180
         end
-        if $first > 0
-          set worst = $&found
-          set first = 0
-        end
-        let worst = $worst
-        if found < worst
-          set worst = $&found
+        * 2 pF at IN has a row of its own
+        if $cap eq 2p
+          let worst_2p = $worst_2p
+          if found < worst_2p
+            set worst_2p = $&found
+          end
+        else
+          if $first > 0
+            set worst = $&found
+            set first = 0
+          end
+          let worst = $worst
+          if found < worst
+            set worst = $&found
+          end
         end
       end
     end
@@ -162,6 +171,7 @@ foreach bias 0 10u -10u
   end
 end
 echo pm_deg = $worst
+echo pm_2p_deg = $worst_2p
 
 * CPU time of this run, for the bench table (ngspice's rusage gives elapsed time only)
 rusage totalcputime

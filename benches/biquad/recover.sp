@@ -1,4 +1,4 @@
-* Biquad recovery from 50 uA overload pulses and from a supply ramp, nodes a and b against the operating point
+* Biquad recovery from 50 uA overload pulses, supply ramps, a late bias and nodes a and b released at the rails
 * The supplies start flat for the operating point and are ramped later by alter.
 Vdd vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 Vcm vcm 0 dc {vdd/2} pwl(0 {vdd/2} 1 {vdd/2})
@@ -9,6 +9,15 @@ Vlp lp vcm 0
 Vbp bp vcm 0
 Vhp hp vcm 0
 X1 in lp bp hp vcm ibias vdd 0 biquad
+
+* Rail clamps on nodes a and b, open for the operating point, the pulses and the ramps. The control source
+* carries the same level in dc and at the start of its pwl, so that every power-up sees the clamp as the run does.
+Vclamp_a rail_a 0 0
+Vclamp_b rail_b 0 0
+Sclamp_a x1.a rail_a hold 0 clamp
+Sclamp_b x1.b rail_b hold 0 clamp
+Vhold hold 0 dc 0 pwl(0 0 1 0)
+.model clamp sw vt=0.5 vh=0 ron=1 roff=1e12
 
 * Judged window: its edges are breakpoints every 12.5 ns, which hold the time step near that size
 * there while the step ceiling elsewhere is coarse. Moved by alter to 5 us to 6 us after each event.
@@ -70,24 +79,79 @@ foreach amplitude 50u -50u
 end
 echo recover_pulse_mv = $pulse
 
-* VDD, VCM and IBIAS from 0 in 10 us, every node starting at 0 V, coarse steps until the judged window
+* VDD, VCM and IBIAS from 0 in 1 us and in 10 us, every node starting at 0 V, coarse steps until the
+* judged window
 alter @iin[pwl] = [ 0 0 1 0 ]
+set ramps = $pulse
+foreach ramp 1u 10u
+  let start = $ramp + 5u
+  let stop = $ramp + 6u
+  set start = $&start
+  set stop = $&stop
+  alter @vdd[pwl] = [ 0 0 $ramp $supply ]
+  alter @vcm[pwl] = [ 0 0 $ramp $half ]
+  alter @ib[pwl] = [ 0 0 $ramp 1u ]
+  alter @vwindow[pulse] = [ 0 0 $start 12.5n 12.5n 12.5n 50n 20 ]
+  tran 5n $stop 0 50n uic
+  let window = time ge $start
+  let error_a = abs(v(x1.a) - $node_a)
+  let error_b = abs(v(x1.b) - $node_b)
+  let found = vecmax((error_a + error_b + abs(error_a - error_b))/2*window)*1e3
+  echo recover_ramp_{$ramp}_mv = $&found
+  if found > $ramps
+    set ramps = $&found
+  end
+end
+
+* VDD and VCM from 0 in 10 us, IBIAS from 20 us to 21 us, judged 5 us after it has arrived
 alter @vdd[pwl] = [ 0 0 10u $supply ]
 alter @vcm[pwl] = [ 0 0 10u $half ]
-alter @ib[pwl] = [ 0 0 10u 1u ]
-alter @vwindow[pulse] = [ 0 0 15u 12.5n 12.5n 12.5n 50n 20 ]
-tran 5n 16u 0 50n uic
-let window = time ge 15u
+alter @ib[pwl] = [ 0 0 20u 0 21u 1u ]
+alter @vwindow[pulse] = [ 0 0 26u 12.5n 12.5n 12.5n 50n 20 ]
+tran 5n 27u 0 50n uic
+let window = time ge 26u
 let error_a = abs(v(x1.a) - $node_a)
 let error_b = abs(v(x1.b) - $node_b)
-let recover_ramp_mv = vecmax((error_a + error_b + abs(error_a - error_b))/2*window)*1e3
-echo recover_ramp_mv = $&recover_ramp_mv
+let recover_late_bias_mv = vecmax((error_a + error_b + abs(error_a - error_b))/2*window)*1e3
+echo recover_late_bias_mv = $&recover_late_bias_mv
 
-let recover_mv = recover_ramp_mv
-if $pulse > recover_mv
-  let recover_mv = $pulse
+let recover_mv = recover_late_bias_mv
+if $ramps > recover_mv
+  let recover_mv = $ramps
 end
 echo recover_mv = $&recover_mv
+
+* Nodes a and b held at each pair of rails through the power-up, released at 1 us and judged 5 us later
+* These runs start from a clamped power-up, so their first point is not the checked operating point.
+* The figures name the rails 0 and v.
+alter @vdd[pwl] = [ 0 $supply 1 $supply ]
+alter @vcm[pwl] = [ 0 $half 1 $half ]
+alter @ib[pwl] = [ 0 1u 1 1u ]
+set sides_a = ( 0 0 v v )
+set sides_b = ( 0 v 0 v )
+set levels_a = ( 0 0 $supply $supply )
+set levels_b = ( 0 $supply 0 $supply )
+set released = 0
+alter @vhold[dc] = 1
+alter @vhold[pwl] = [ 0 1 1u 1 1.001u 0 ]
+alter @vwindow[pulse] = [ 0 0 6u 12.5n 12.5n 12.5n 50n 20 ]
+foreach level_a $levels_a
+  alter vclamp_a $level_a
+  alter vclamp_b $levels_b[1]
+  tran 5n 7u 0 20n
+  let window = time ge 6u
+  let error_a = abs(v(x1.a) - $node_a)
+  let error_b = abs(v(x1.b) - $node_b)
+  let found = vecmax((error_a + error_b + abs(error_a - error_b))/2*window)*1e3
+  echo recover_release_{$sides_a[1]}{$sides_b[1]}_mv = $&found
+  shift sides_a
+  shift sides_b
+  shift levels_b
+  if found > $released
+    set released = $&found
+  end
+end
+echo recover_release_mv = $released
 
 * CPU time of this run, for the bench table (ngspice's rusage gives elapsed time only)
 rusage totalcputime

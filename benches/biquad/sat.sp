@@ -1,8 +1,9 @@
-* Biquad conveyor transistors at the quiescent point, for the least Vds - Vdsat (sat_margin.py)
+* Biquad conveyor transistors at the quiescent point and at node b's trough, for the least Vds - Vdsat (sat_margin.py)
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vdd/2}
 Ib vdd ibias 1u
 Cin in 0 0.5p
+Iin in 0 dc 0
 Vlp lp vcm 0
 Vbp bp vcm 0
 Vhp hp vcm 0
@@ -39,6 +40,17 @@ show m : id vgs vds vth vdsat gm gds > operating_points.txt
 echo begin operating points
 shell sed s/=/:/ operating_points.txt
 echo end operating points
+
+* Node b's trough: 10 uA drawn out of IN puts IN and b 0.1 V under VCM through R1, the THD row's trough
+* at f0, held as a DC point so that every device can be read.
+alter @iin[dc] = 10u
+op
+let trough_b_mv = (v(x1.b) - v(vcm))*1e3
+echo trough_b_mv = $&trough_b_mv
+show m : id vgs vds vth vdsat gm gds > operating_points_trough.txt
+echo begin operating points at the trough
+shell sed s/=/:/ operating_points_trough.txt
+echo end operating points at the trough
 
 * CPU time of this run, for the bench table (ngspice's rusage gives elapsed time only)
 rusage totalcputime

@@ -1,4 +1,4 @@
-"""Least Vds - Vdsat over the conveyor's conducting transistors, from the table that sat.sp prints."""
+"""Least Vds - Vdsat over the conveyor's conducting transistors, from the two tables that sat.sp prints."""
 
 import os
 import re
@@ -94,14 +94,17 @@ def conveyor_names(netlist):
     return names
 
 
-def table(log):
-    """[(device, {parameter: value})] between the deck's markers."""
+QUIESCENT, TROUGH = "", " at the trough"
+
+
+def table(log, point=QUIESCENT):
+    """[(device, {parameter: value})] between the deck's markers for one operating point."""
     lines = log.split("\n")
     try:
-        start = lines.index("begin operating points")
-        end = lines.index("end operating points", start)
+        start = lines.index(f"begin operating points{point}")
+        end = lines.index(f"end operating points{point}", start)
     except ValueError:
-        raise Failure("run.log holds no complete operating-point table") from None
+        raise Failure(f"run.log holds no complete operating-point table{point}") from None
 
     devices = []
     for number, line in enumerate(lines[start + 1:end], start + 2):
@@ -118,12 +121,12 @@ def table(log):
     return devices
 
 
-def margins(log, netlist, labelled=None):
+def margins(log, netlist, labelled=None, point=QUIESCENT):
     """[(margin, device, instance path, role, vds, vdsat)] over the counted devices."""
     placed, names = roles(netlist, labelled), conveyor_names(netlist)
     wirings = {name: wiring for name, (wiring, _) in instances(netlist).items()}
     counted = []
-    for device, values in table(log):
+    for device, values in table(log, point):
         path = device[2:].lower().split(".")
         inside = [index for index, name in enumerate(path[:-1]) if name in names]
         if not inside:
@@ -148,7 +151,7 @@ def margins(log, netlist, labelled=None):
         margin = abs(values["vds"]) - abs(values["vdsat"])
         counted.append((margin, device, ".".join(path[:-1]), role, values["vds"], values["vdsat"]))
     if not counted:
-        raise Failure("no conveyor transistor conducts more than 1 nA outside the excluded roles")
+        raise Failure(f"no conveyor transistor conducts more than 1 nA outside the excluded roles{point}")
     return counted
 
 
@@ -157,15 +160,18 @@ def main():
     try:
         log, netlist = read(folder, "run.log"), read(folder, "cells.spice")
         labelled = read(".", sys.argv[1]) if len(sys.argv) > 1 else None
-        counted = margins(log, netlist, labelled)
+        quiescent = margins(log, netlist, labelled)
+        trough = margins(log, netlist, labelled, TROUGH)
     except Failure as error:
         print(f"sat_margin.py: {error}", file=sys.stderr)
         return 1
 
-    margin, device, path, role, vds, vdsat = min(counted)
-    print(f"sat_margin_mv = {margin * 1e3:.3f}")
-    print(f"sat_devices = {len(counted)}")
-    print(f"least margin at {device}, instance {path} ({role}), vds {vds:.4f} V, vdsat {vdsat:.4f} V")
+    least = {"quiescent": min(quiescent), "trough": min(trough)}
+    print(f"sat_margin_mv = {min(least.values())[0] * 1e3:.3f}")
+    print(f"sat_devices = {len(quiescent)}")
+    for point, (margin, device, path, role, vds, vdsat) in least.items():
+        print(f"sat_margin_{point}_mv = {margin * 1e3:.3f}")
+        print(f"least margin at {point}: {device}, instance {path} ({role}), vds {vds:.4f} V, vdsat {vdsat:.4f} V")
     return 0
 
 

@@ -31,8 +31,11 @@ let op20 = v(x1.fold_p_a)
 let op21 = v(x1.fold_n_a)
 let op22 = v(x1.fold_p_b)
 let op23 = v(x1.fold_n_b)
-let op24 = v(x1.second_n_b)
-let op25 = v(x1.second_p_b)
+let op24 = v(x1.fold_bias)
+let op25 = v(x1.fg_a)
+let op26 = v(x1.fm_a)
+let op27 = v(x1.fg_b)
+let op28 = v(x1.fm_b)
 tran 20n 40u
 let worst = 0
 let e = abs(v(xa)[length(time)-1] - op1.op0)*1e3
@@ -131,11 +134,23 @@ let e = abs(v(x1.fold_n_b)[length(time)-1] - op1.op23)*1e3
 if e > worst
   let worst = e
 end
-let e = abs(v(x1.second_n_b)[length(time)-1] - op1.op24)*1e3
+let e = abs(v(x1.fold_bias)[length(time)-1] - op1.op24)*1e3
 if e > worst
   let worst = e
 end
-let e = abs(v(x1.second_p_b)[length(time)-1] - op1.op25)*1e3
+let e = abs(v(x1.fg_a)[length(time)-1] - op1.op25)*1e3
+if e > worst
+  let worst = e
+end
+let e = abs(v(x1.fm_a)[length(time)-1] - op1.op26)*1e3
+if e > worst
+  let worst = e
+end
+let e = abs(v(x1.fg_b)[length(time)-1] - op1.op27)*1e3
+if e > worst
+  let worst = e
+end
+let e = abs(v(x1.fm_b)[length(time)-1] - op1.op28)*1e3
 if e > worst
   let worst = e
 end

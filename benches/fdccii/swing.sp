@@ -52,16 +52,17 @@ foreach peak 14.1e-6 -14.1e-6
   let e_zbn = ((i(vzbn) - $zbn0)/ixb - 1)*100
   let e_zbnc = ((i(vzbnc) - $zbnc0)/ixb - 1)*100
   let e_zbpc = (-(i(vzbpc) - $zbpc0)/ixb - 1)*100
-  let folds = vector(5)
+  let folds = vector(4)
   let folds[0] = abs(e_zan)
   let folds[1] = abs(e_zanc)
   let folds[2] = abs(e_zbn)
   let folds[3] = abs(e_zbnc)
-  let folds[4] = abs(e_zbpc)
   let fold = vecmax(folds)
-  let pluses = vector(2)
+  * ZBPC is a third drain of port B's output devices, so it counts with the + copies
+  let pluses = vector(3)
   let pluses[0] = abs(e_zap)
   let pluses[1] = abs(e_zbp)
+  let pluses[2] = abs(e_zbpc)
   let plus = vecmax(pluses)
   let xerrs = vector(2)
   let xerrs[0] = abs(v(xa) - $xa0)*1e3

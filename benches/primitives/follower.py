@@ -18,9 +18,11 @@ def deck(cells):
     ]
     names = []
     for number, (name, params) in enumerate(cells, 1):
-        lines += ["", f"* {name}",
-                  f"Ib{number} vdd b{number} {IBIAS}",
-                  f"Xd{number} b{number} b{number} 0 0 {LOAD} w={params['load_w']:g} l={params['load_l']:g}",
+        # the diode in the load's own fingers, so that the load carries IBIAS
+        fingers = params.get("load_fingers", 1)
+        diode = [f"Xd{number}{'' if fingers == 1 else f'_{k}'} b{number} b{number} 0 0 {LOAD} "
+                 f"w={params['load_w'] / fingers:g} l={params['load_l']:g}" for k in range(fingers)]
+        lines += ["", f"* {name}", f"Ib{number} vdd b{number} {IBIAS}", *diode,
                   f"X{number} in o{number} b{number} vdd 0 {name}"]
         names.append((number, name))
     lines += ["", ".control", "op"]

@@ -380,6 +380,43 @@ The servo tails' bias leg sits 27 mV below saturation at ss 1.08 V, and the
 replica attempts show the input tails at 63 mV, 17 mV short, at ss 1.08 V
 -40 C (fifth review, finding 25).
 
+## Taken into the biquad
+
+The study's choice became the generator's default with two changes, and the
+attempts below were added to the study for them (`conveyor_study --attempt
+NAME`, runs of 2026-12-25, each with its own centred compensation unless
+marked untuned). doc/conveyor_study.csv and the tables above keep the sixteen
+lines of the first study run.
+
+Port B went back to 2 uA. At 2.5 uA its L 1 um copies leave the FDCCII's
+zout_zbp, zout_zbpc, zout_zbn and zout_zbnc rows at 0.92 to 0.99 MOhm and the
+biquad's zout_bp at 0.949 MOhm (ff 1.08 V), against at least 1 MOhm, and the
+first version met all of them. At 2 uA port B's outputs read as port A's.
+
+The follower and gate-buffer loads were one 2 um or 4 um finger against the
+bias unit's 0.5 um fingers, so they carried 13 % more than their units at tt,
+31 % more at ss and 2 % less at ff (one 2 um finger against four 0.5 um
+fingers at 1 uA, dc runs at -40, 27 and 85 C). They are now drawn in the
+unit's own fingers, which put the full FDCCII (port B then at 2.5 uA) at 57.2
+to 59.8 uA against 60.2 to 61.1 uA. That costs Monte Carlo spread, see the
+last line below.
+
+| attempt | change | THD tt 1.2, ss 1.08, ff 1.2 V | zout_bp, zout_hp (MOhm) | least Vds - Vdsat, quiescent and trough | other |
+|---|---|---|---|---|---|
+| folded_short_bp25 | port B at 2.5 uA, unit-finger loads | 1.16, 3.52, 0.88 % (signoff run) | 0.949 to 0.991, 0.490 to 0.551 | -34 mV (servo tail, ss 1.08 V 85 C), -58 mV (bias leg, ss 1.08 V -40 C) | |
+| folded_short_bp20 (chosen) | port B at 2 uA | 1.18, 3.85, 0.82 % | 1.111 to 1.247, 0.532 to 0.621 | -27 mV (ss 1.08 V), -58 mV (ss 1.08 V -40 C) | |
+| folded_short_bp20_servo_wide | servo pair 2/1 um a finger | 1.97, 5.44, 1.26 % | 1.109 to 1.245, 0.531 to 0.620 | -12 mV, -58 mV (ss 1.08 V -40 C) | the servo's gate adds to the loop node |
+| servo_wide (untuned) | folded_short_bp25, servo pair 2/1 um | | | -12 mV, -58 mV | +3 mV quiescent at every other point |
+| native_narrow (untuned) | folded_short_bp25, followers 4/0.5 um | | | -27 mV, -65 mV | |
+| servo_wide_native_narrow (untuned) | both | | | -27 mV, -65 mV | |
+| single-finger loads | folded_short_bp25 with the old follower loads, both at one compensation | | | | 40 samples at ss 1.08 V: f0 sigma 3.58 %, Q sigma 7.46 %, 27 pass, against 4.91 %, 8.09 % and 23 with unit-finger loads |
+
+The sat runs of the first three lines cover the six corners at 27 C and ss
+1.08 V -40 C, those of the untuned three add the four crossings. The cold
+trough sits in the bias mirror's legs into the input tails in every attempt,
+so neither the servo nor the followers' size reaches it (fifth review,
+finding 25).
+
 ## Sizing code against simulation
 
 The sizing code (barnacle/sizing/conveyor.py) now follows the generator's
