@@ -330,7 +330,7 @@ The fifth review read the first version of the conveyor as measured, the
 rewritten plan for the second version and its CI budget. Findings 24, 25 and 27
 fall on the second version, whose levers the conveyor study measures side by
 side (`make conveyor-study`, the conveyor study document). The chosen design
-goes into the generator and the biquad's rows in the next step.
+is now the generator's default, and the biquad holds the new rows (the biquad document).
 
 .. list-table::
    :header-rows: 1
@@ -364,8 +364,11 @@ goes into the generator and the biquad's rows in the next step.
        85 C crossing holds, X loop error under 0.6 mV, in every folded
        attempt). The sat bench finds the input tails 17 mV under saturation at
        ss 1.08 V, -40 C (63 mV against 80.5 mV, replica attempt). The
-       cold-end shift is not built, and the saturation rows at the quiescent
-       point and at node b's trough wait for the next step.
+       cold-end shift is not built. Run: the sat_margin row (quiescent point
+       and node b 0.1 V under VCM, six corners at -40, 27 and 85 C) reads
+       -57.7 mV at the trough at ss 1.08 V, -40 C (the bias leg into an input
+       tail) and -9 to -34 mV at the quiescent point (the legs into the servo
+       tails). Still open, three attempts in the biquad document.
    * - 26
      - A Q sigma of 4.5 % does not give 38 of 40, and the lone copies that set
        the ideal f0 drew a second mismatch that the filter does not have.
@@ -383,7 +386,10 @@ goes into the generator and the biquad's rows in the next step.
        Monte Carlo). The first version misses the targets. The conveyor study
        prints the same figures and the L_X spread for every attempt at ss
        1.08 V, and none meets them (Q sigma 5.5 to 12.5 %, f0 sigma 2.4 to
-       4.0 %, L_X sigma 13 to 24 %). The Q trim is the next lever.
+       4.0 %, L_X sigma 13 to 24 %). The Q trim is the next lever. Run on the
+       chosen design: Q mean, Q sigma and f0 sigma are binding rows now and
+       missed (Q mean up to 1.038, Q sigma 8.0 to 8.5 %, f0 sigma 5.0 %, 23 to
+       26 of 40); still open.
    * - 27
      - The recovery set steps over the known latch at ss 1.08 V, -40 C after a
        100 us ramp, and no pulse drives a and b to opposite rails.
@@ -396,8 +402,11 @@ goes into the generator and the biquad's rows in the next step.
        first version latches after the three slow ramps and the releases to
        (0, VDD) and (VDD, VDD) (546 mV). Every folded attempt with the short
        outputs recovers, and the folded one with L 2 um outputs is still
-       34 mV off 5 us after a release.
-       The rows of the recover bench come with the next step.
+       34 mV off 5 us after a release. Run: recover (1 us and 10 us ramps,
+       IBIAS 20 us late, 50 uA pulses), recover_release (each rail pair, six
+       corners) and recover_slow_cold and recover_slow_hot (startup bench at
+       the two crossings) are rows and met on the schematic, 0.38 mV at
+       worst.
    * - 28
      - The CI budget does not close on 2 cores: a 1 ms ramp at a 5 ns ceiling
        is about 23 CPU minutes.
@@ -412,4 +421,6 @@ goes into the generator and the biquad's rows in the next step.
        12.5 ns in its judged window. At the assumed slowdown of 4 the
        extracted biquad still needs about twice its budget, so the budget
        table marks its benches over, and the extraction step must measure the
-       slowdown and cut again.
+       slowdown and cut again. The second version's rows raise the biquad to
+       3,865 CPU s (the biquad document, Cost), and the 2-core CI time is in
+       the README.

@@ -550,3 +550,14 @@ def test_unknown_study_options_are_refused(field, value):
     with pytest.raises(ParameterError) as error:
         fdccii.instances(replace(FULL, **{field: value}))
     assert error.value.parameter == field
+
+
+# The sizing's gp - gn at Iq against the full conveyor's operating point at both ends of the range
+@pytest.mark.parametrize("corner", [("ss", 1.08, -40), ("ff", 1.2, 85)])
+def test_gate_gap_against_the_full_conveyor(tmp_path, corner):
+    from barnacle.sizing import conveyor
+
+    process, vdd, temp = corner
+    measures = ["op", "let gap = v(x1.gp_a) - v(x1.gn_a)"]
+    values = simulate(tmp_path, process, temp, vdd, [], measures, ["gap"])
+    assert values["gap"] == pytest.approx(conveyor.gate_gap(conveyor.CHOSEN, FULL, corner), abs=0.03)

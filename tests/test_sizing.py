@@ -164,3 +164,17 @@ def test_every_cell_of_the_chosen_conveyor_is_swept(chosen):
     without = chosen.with_outputs([name for name in chosen.outputs if name != "ZAP"])
     missing = [name for name in fdccii.cells(chosen) + fdccii.cells(without) if name not in swept]
     assert not missing
+
+
+@pytest.mark.parametrize("corner, sign", [(("ss", 1.08, -40), -1), (("ff", 1.2, 85), 1)])
+def test_gate_gap_changes_sign_across_the_range(chosen, corner, sign):
+    from barnacle.sizing.table import Table
+
+    gap = sizing.gate_gap(sizing.CHOSEN, chosen, corner)
+    assert gap * sign > 0.15
+    # by hand from the same tables: gn at Iq in the NMOS output, VDD less the PMOS Vsg at Iq
+    process, vdd, temp = corner
+    nmos, pmos = Table.load(sizing.NMOS, process, vdd, temp), Table.load(sizing.PMOS, process, vdd, temp)
+    gn = nmos.gate_voltage(2e-6 / 2.0, 1.0, vdd / 2)
+    gp = vdd - pmos.gate_voltage(2e-6 / 9.5, 1.0, vdd / 2)
+    assert gap == pytest.approx(gp - gn, abs=1e-9)

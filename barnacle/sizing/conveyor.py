@@ -18,7 +18,8 @@ PEAK = 14.1e-6
 FINGERS = 4
 FINGER_STEP = 0.25
 GRID = 0.005
-# drains of the pairs, the load cascode and the bias-off switch, and the buffer's gate on each loop node
+# drains of the pairs or of the fold cascode and NMOS mirror, the bias-off switch, and the buffer's gate on each
+# loop node
 C_LOOP_PARASITIC = 30e-15
 # the MiM's bottom plate and the gate-bias resistor on each PMOS gate node
 C_GATE_PARASITIC = 20e-15
@@ -44,7 +45,7 @@ class Budget:
     out_l: float = 2.0
     pair_l: float = 4.0
     pair_gm_id: float = 19.5
-    # side of one MiM plate from X into the load cascode's source, um
+    # side of one MiM plate from X into the load cascode's source (the fold node when folded), um
     ahuja: float = 8.0
     # outputs, copies, folds and the NMOS replica drawn at this L at the W/L sized for out_l (speed at the
     # crossover for twice the mismatch), or None
@@ -266,6 +267,20 @@ def peak_gates(budget, c):
     return gn, vdd - NMOS_GATE_HEADROOM, gp, PMOS_GATE_FLOOR
 
 
+GAP_CORNERS = (("ss", 1.08, -40), ("ff", 1.2, 85))
+
+
+def gate_gap(budget, c, corner, side="A"):
+    """PMOS gate less NMOS gate of a port's output devices at its Iq, with X at VDD/2."""
+    process, vdd, temp = corner
+    nmos, pmos = Table.load(NMOS, process, vdd, temp), Table.load(PMOS, process, vdd, temp)
+    nout, pout = fdccii.output_devices(c, side)
+    iq = port_iq(budget, c, side)
+    gn = nmos.gate_voltage(iq / nout.width, nout.l, vdd / 2)
+    gp = vdd - pmos.gate_voltage(iq / pout.width, pout.l, vdd / 2)
+    return gp - gn
+
+
 def sigmas(budget, c):
     nmos, pmos = Table.load(NMOS, "tt", 1.2, 27), Table.load(PMOS, "tt", 1.2, 27)
     vds = 0.6
@@ -359,9 +374,11 @@ def report(budget, out=None):
         print(f"| {row[0]:38s} | {row[1]:>9s} | {row[2]:>9s} |", file=out)
     print(f"mismatch: NMOS half {mismatch['half_n']:.2%}, PMOS half {mismatch['half_p']:.2%}, "
           f"+ copy {mismatch['copy']:.2%}, - output {mismatch['minus']:.2%}, tail {mismatch['tail']:.2%}", file=out)
+    print("gp - gn at Iq: " + ", ".join(f"{process} {vdd:g} V {temp} C {gate_gap(budget, c, (process, vdd, temp)):+.3f} V"
+                                        for process, vdd, temp in GAP_CORNERS), file=out)
     print(f"gates at Iq + 14.1 uA, ss 1.08 V -40 C: NMOS {gn:.3f} V (at most {gn_max:.2f}), "
           f"PMOS {gp:.3f} V (at least {gp_min:.2f})", file=out)
-    print("supply count: " + ", ".join(f"{name} {value * 1e6:.1f}" for name, value in branches.items())
+    print("supply count: " + ", ".join(f"{name} {value * 1e6:.1f}" for name, value in branches.items() if value)
           + f", total {total * 1e6:.1f} uA", file=out)
     return c
 

@@ -20,13 +20,14 @@ drawn yet. signoff/pending lists everything that is still open.
 On a fresh machine, from the project's root:
 
     make          # build every view, then sign off each configuration
-    make test     # unit tests, sizing table, centroid and ring checks, the proof, every signoff run, then signoff/pending
+    make test     # unit tests, sizing table, centroid and ring checks, the proof, every signoff run, conditions, noise and ideal matrix, then signoff/pending
 
 Outside CI:
 
     make sizing   # the sizing candidates' estimates, from the committed gm/ID tables
     make study    # every candidate through the FDCCII benches, with 40 samples at ss 1.08 V
     make conveyor-study   # every conveyor attempt through the biquad's study benches, then its table and plot
+    make compensation     # the biquad's leads and node a's capacitor, centred over corners, temperatures and samples
     make gmid     # regenerate the gm/ID tables
     make mc SAMPLES=200   # the biquad's Monte Carlo bench with more samples at the 1.08 V corners
     make cputime          # each bench's CPU time in the last signoff run of every configuration
@@ -89,7 +90,7 @@ run the table of every bench's CPU time is printed (barnacle/cputime.py).
 | barnacle/build.py | builds the cells of a configuration into build/ |
 | benches/primitives/ | the testbench generators and the decks they write |
 | benches/fdccii/ | the FDCCII benches: supply, zout, xport, gains, startup, modes, swing |
-| benches/biquad/ | the biquad benches (ac, thd, supply, zout, mc, offset, conditions, settle, recover, pm), power_up.inc and op_check.inc that every one of them includes, ideal.toml for the same benches on the ideal matrix, and side_by_side.py for the table of both; sat, noise and startup with sat_margin.py, run by the conveyor study and not yet by CI |
+| benches/biquad/ | the biquad benches (ac, thd, supply, zout, mc, offset, conditions, settle, recover, pm, sat with sat_margin.py, startup, noise), power_up.inc and op_check.inc that every one of them includes, ideal.toml for the same benches on the ideal matrix, side_by_side.py for the table of both, and noise_op.sp with noise_estimate.py for the hand estimate of the noise |
 | benches/study/ | mirror_lag.sp, a 1:1 PMOS mirror's phase at f0, against the gm/ID tables |
 | benches/cpu_budget.toml | each bench's CPU budget on the extracted netlist, and the slowdown assumed for it |
 | models/fdccii_ideal.va | the ideal FDCCII terminal matrix with every alpha and beta as a parameter, compiled into build/osdi/ |

@@ -4,8 +4,11 @@ The biquad is the single-input filter of "Current-Mode Biquad Filters Employing
 Single FDCCII" (Section 2, Fig. 2) with R1 = R2 = 10 kOhm and C1 = C2 = 10 pF,
 so f0 = 1.592 MHz and Q = 1. It is one FDCCII without ZAP (fdccii_nozap), the
 passive arrays of the primitive library and three compensation elements that
-offset the conveyor's lag at f0. barnacle/blocks/biquad.py writes the netlist,
-and the rows are measured on the schematic because the layout is step 6.
+offset the conveyor's lag at f0. The conveyor is the second version of the
+FDCCII sizing document: a folded input stage, class-AB outputs, copies and
+folds at L 1 um, and BP taken straight from port B's output gates.
+barnacle/blocks/biquad.py writes the netlist, and every row is measured on the
+schematic because the layout is step 6.
 
 ## Connection
 
@@ -14,7 +17,7 @@ and the rows are measured on the schematic because the layout is step 6.
 | IN (XA) | input current, R1 to LP, 0.5 pF of pad and wiring (bench) |
 | xb (XB) | R2 to VCM |
 | b | C1 through R_b to VSS, Y1, Y4, ZB+ |
-| a | C2 through R_a to VSS, 2 pF to VSS, Y2, Y3, ZA-, ZB- |
+| a | C2 through R_a to VSS, C_a to VSS, Y2, Y3, ZA-, ZB- |
 | LP | R1's lower end, 1 MOhm to VCM |
 | BP | ZBPC |
 | HP | ZANC and ZBNC |
@@ -37,210 +40,397 @@ and the rows are measured on the schematic because the layout is step 6.
 | R1, R2 | res_w2p85_l6p92_s2_n2 | 10.0 kOhm each | filter |
 | C1, C2 | mim_8x8_w24p85_l24p85_ring | 10.0 pF each | filter |
 | LP hold | res_w0p35_l13p5_s10_n1 | about 1 MOhm | DC feedback for node b with LP open |
-| R_a | res_w2p85_l3p25_s1_n1 | 2.35 kOhm | lead on node a, in series with C2 |
-| R_b | res_w2p85_l2_s1_n1 | 1.45 kOhm | lead on node b, in series with C1 |
-| C_a | mim_2_w22p3_l22p3 | 2.0 pF | brings f0 back after the leads |
-| C_c (in the conveyor, each port) | mim_1_w8_l8 | 133 fF | Ahuja capacitor, X into the load cascode's source |
+| R_a | res_w2p85_l1p6_s1_n1 | about 1.15 kOhm | lead on node a, in series with C2 |
+| R_b | res_w2p85_l0p985_s1_n1 | about 0.71 kOhm | lead on node b, in series with C1 |
+| C_a | mim_2_w17p015_l17p015 | about 1.2 pF | brings f0 back after the leads |
+| C_c (in the conveyor, each port) | mim_1_w8_l8 | 133 fF | Ahuja capacitor, X into the fold node |
 
 ## Compensation
 
-The conveyor's X ports follow their Y inputs with a lag at f0 of 11 to 14
-degrees (beta with the port loaded by 10 kOhm), and the folds add 4.6 and 6.4
-degrees to alpha_an and alpha_bn (gains bench on fdccii_nozap, tt 1.2 V). The
-lags behave like delays: the magnitudes stay within 1 % of one. Left alone, they
-put about 18 degrees of lag in the damping loop (node a, XB, ZB-) and about 29
-degrees in the loop that sets f0 (node b, XA, ZA-, node a, XB, ZB+). The lag
-in the damping loop adds a real part to the denominator of (2), so f0 rises by
-about 12 % and Q by 80 % without compensation.
+The X ports follow their Y inputs with a lag at f0, and the folds add their
+own lag to alpha_an and alpha_bn. Left alone, that lag sits in the damping loop
+(node a, XB, ZB-) and in the loop that sets f0 (node b, XA, ZA-, node a, XB,
+ZB+), so Q and f0 both rise. A resistor in series with each integrating
+capacitor gives that node a lead of atan(w R C). R_a cancels the damping loop's
+lag and R_b the rest of the f0 loop's. A lead also lifts the loop gain at f0,
+and C_a on node a takes f0 back.
 
-A resistor in series with each integrating capacitor gives that node a lead of
-atan(w R C). R_a cancels the damping loop's lag and R_b the rest of the f0
-loop's. A lead also lifts the loop gain at f0 by 1/cos of its angle, which
-raised f0 by 8 to 14 %. The 2 pF on node a takes it back. The leads were set by
-a grid of ac runs at tt 1.2 V and checked at the six corners.
+The three values come from `make compensation`. It scales both leads together
+and sets C_a's area by Newton steps, so that the middle of f0_ratio's spread and
+the middle of Q's spread both sit at 1. The spread is taken over the six
+corners at -40, 27 and 85 C (18 ac runs) and the 40-sample mean of each 1.08 V
+corner, so the mismatch shift of the mean counts as well. Its last run gives
+f0_ratio 0.963 to 1.037 and Q 0.953 to 1.047, each centred within 0.0001.
+Centred over the six corners at 27 C alone, as in the conveyor study, the
+design left Q at 1.083 at ss 1.08 V -40 C (folded_short_bp25).
 
-The plan put lead capacitors across R1 and R2 (L_X / R^2, less C_IN on XA).
-We tried them first, sized both from L_X at the middle of its spread (0.96 pF
-and 1.95 pF) and from the measured beta lag (1.5 pF and 2.5 pF). The X loop
-crosses over near 9 MHz, where the PMOS half of the class-AB output has its
-buffer pole, and Z_X has a real part of -2.3 kOhm at 5 MHz and -9.5 kOhm at
-10 MHz (port B, tt 1.2 V). A capacitor of 1 pF to 2.5 pF on the port rings
-with that, so the BP tap peaked at 8 to 10 MHz and the ac bench read f0 at 2.4
-to 4 times the design value. The leads on the integrators load no X port, so
-the biquad uses those. An Ahuja capacitor of 590 fF takes the real part of Z_X
-at 10 MHz to -1.1 kOhm (port A) and -1.9 kOhm (port B), but it adds about 12
-degrees of beta lag, and the larger leads that this needs make Q more sensitive
-to mismatch (attempt B below). The kept 133 fF adds 3.5 degrees and moves port
-B's real part at 10 MHz only to -8.6 kOhm, yet it brings the biquad's LP peak
-near 10 MHz down from 2.6 to 1.4 (tt 1.2 V, with the leads).
+Compensation can't reach bp_gain and hp_gain. Both taps are copies outside the
+filter loop, and the leads that correct the loop's phase lift the BP tap's
+peak (1.018 to 1.062) and keep node a from falling above f0, which leaves the
+HP tap high at 2 f0 (1.108 to 1.129). No compensation that was tried brought
+either row inside its limits:
+
+| attempt | leads, C_a | bp_gain | hp_gain | Q |
+|---|---|---|---|---|
+| first version, kept | R_a 2.35 kOhm, R_b 1.45 kOhm, 2.0 pF | 1.056 to 1.181 | 1.239 to 1.358 | 0.974 to 1.045 |
+| folded_short_bp25, centred at 27 C | R_a 1.08 kOhm, R_b 0.66 kOhm, 1.2 pF | 1.028 to 1.069 | 1.107 to 1.146 | 0.958 to 1.042 |
+| chosen, centred over the spread | R_a 1.15 kOhm, R_b 0.71 kOhm, 1.2 pF | 1.018 to 1.062 | 1.108 to 1.129 | 0.953 to 1.013 |
+
+The gain rows stay on signoff/pending with these figures. Closing them needs a
+tap whose copy carries the same lead as the node it copies, which no attempt
+built.
 
 ## Results on the schematic
 
-| row | limit | worst | corner | range over the corners | status |
+| row | limit | worst | where | range | status |
 |---|---|---|---|---|---|
-| supply_current | at most 60 uA | 55.28 uA | ss_1v20 | 54.99 to 55.28 | met |
-| f0_ratio | 0.95 to 1.05 | 1.0114 | ff_1v08 | 0.9888 to 1.0114 | met |
-| q | 0.9 to 1.1 | 1.044 | ss_1v08 | 0.974 to 1.044 | met |
-| thd_bp | at most 1 % | 15.25 % | ff_1v20 | 7.11 to 15.25 | missed |
-| zout_bp | at least 1 MOhm | 1.638 MOhm | ff_1v20 | 1.638 to 1.777 | met |
-| zout_hp | at least 1 MOhm | 0.834 MOhm | ff_1v20 | 0.834 to 0.885 | missed |
-| mc_f0_q | at least 0.95 | 0.75 | ff_1v08 | 0.75 to 0.875 | missed |
-| lp_offset (stretch) | at most 100 nA | 80.5 nA | ff_1v08 | 15.0 to 80.5 | met |
-| thd_bp_mc (stretch) | at most 1 % | 15.07 % | tt_1v20, sample 31 | 4.70 to 15.07 | missed |
-| lp_gain | 0.95 to 1.05 | 0.9883 | ff_1v08 | 0.9883 to 0.9887 | met |
-| bp_gain | 0.95 to 1.05 | 1.181 | ff_1v20 | 1.056 to 1.181 | missed |
-| hp_gain | 0.95 to 1.05 | 1.358 | ff_1v20 | 1.239 to 1.358 | missed |
-| hp_rejection | at most 0.02 | 0.0124 | ff_1v20 | 0.0121 to 0.0124 | met |
-| lp_rejection (stretch) | at most 0.02 | 1.227 | ss_1v20 | 1.080 to 1.227 | missed |
+| supply_current | at most 60 uA | 56.12 uA | ff 1.2 V | 52.14 to 56.12 | met |
+| f0_ratio | 0.95 to 1.05 | 0.9870 | ss 1.08 V | 0.9870 to 1.0091 | met |
+| q | 0.9 to 1.1 | 0.9531 | ff 1.2 V | 0.9531 to 1.0133 | met |
+| thd_bp | at most 1 % | 3.83 % | ss 1.08 V | 0.81 to 3.83 | missed |
+| zout_bp | at least 1 MOhm | 1.111 MOhm | ff 1.08 V | 1.111 to 1.247 | met |
+| zout_hp | at least 1 MOhm | 0.532 MOhm | ff 1.08 V | 0.532 to 0.621 | missed |
+| mc_f0_q | at least 0.95 | 0.575 | ss 1.08 V | 0.575 to 0.65 | missed |
+| lp_offset (stretch) | at most 100 nA | 226.8 nA | ff 1.2 V | 9.5 to 226.8 | missed |
+| thd_bp_mc (stretch) | at most 1 % | 2.86 % | tt 1.2 V, sample 1 | 0.78 to 2.86 | missed |
+| lp_gain | 0.95 to 1.05 | 0.9818 | ff 1.08 V | 0.9818 to 0.9841 | met |
+| bp_gain | 0.95 to 1.05 | 1.062 | ss 1.08 V | 1.018 to 1.062 | missed |
+| hp_gain | 0.95 to 1.05 | 1.129 | ff 1.08 V | 1.108 to 1.129 | missed |
+| hp_rejection | at most 0.02 | 0.0112 | ff 1.08 V | 0.0112 | met |
+| lp_rejection (stretch) | at most 0.02 | 2.57 | ff 1.2 V | 1.85 to 2.57 | missed |
 | settle | at most 3 us | 50.0 us | every corner | | missed |
-| ringing_open | at most 0.1 mV | 641 mV | ss_1v20 | 423 to 641 | missed |
-| recover | at most 20 mV | 562 mV | ff_1v20 | 0.001 to 562 | missed |
-| pm | at least 45 degrees | -180 degrees | ff_1v20 | -180 to -39.1 | missed |
-| loop_lock | at most 20 mV | 7.3 mV | ff_1v20 | 0.9 to 7.3 | met |
-| op_ac to op_pm | 1 | 1 | every corner and sample | | met |
-| mc_f0_mean (stretch) | 0.98 to 1.02 | 0.986 | ss_1v08 | 0.986 to 1.008 | met |
-| mc_f0_sigma (stretch) | at most 1.5 % | 2.85 % | ff_1v08 | 2.75 to 2.85 | missed |
-| mc_q_mean (stretch) | 0.985 to 1.015 | 1.039 | ss_1v08 | 0.975 to 1.039 | missed |
-| mc_q_sigma (stretch) | at most 3.5 % | 8.39 % | ff_1v08 | 7.22 to 8.39 | missed |
+| ringing_open | at most 0.1 mV | 587 mV | ff 1.2 V | 445 to 587 | missed |
+| recover | at most 20 mV | 0.056 mV | ss 1.2 V | 0.009 to 0.056 | met |
+| recover_release | at most 20 mV | 0.121 mV | tt 1.2 V | 0.087 to 0.121 | met |
+| recover_slow_cold, recover_slow_hot | at most 20 mV | 0.379 mV | ss 1.08 V -40 C | 0.203 and 0.379 | met |
+| pm | at least 45 degrees | -211 degrees | ss 1.2 V | -211 to -132 | missed |
+| pm_2p | at least 45 degrees | -82.8 degrees | ff 1.2 V | -82.8 to -70.1 | missed |
+| loop_lock | at most 20 mV | 0.18 mV | ss 1.08 V | 0.14 to 0.18 | met |
+| loop_lock_temps | at most 20 mV | 0.33 mV | ss 1.08 V 85 C | 0.06 to 0.33 | met |
+| f0_ratio_temps | 0.95 to 1.05 | 0.9628 | ss 1.08 V -40 C | 0.9628 to 1.0372 | met |
+| q_temps | 0.9 to 1.1 | 1.0467 | ss 1.08 V -40 C | 0.9551 to 1.0467 | met |
+| sat_margin | at least 50 mV | -57.7 mV | ss 1.08 V -40 C | -57.7 to -9.2 | missed |
+| mc_f0_sigma | at most 1.5 % | 5.06 % | ss 1.08 V | 5.03 to 5.06 | missed |
+| mc_q_mean | 0.985 to 1.015 | 1.0384 | ss 1.08 V | 0.9974 to 1.0384 | missed |
+| mc_q_sigma | at most 3.5 % | 8.53 % | ss 1.08 V | 7.96 to 8.53 | missed |
+| mc_f0_mean (stretch) | 0.98 to 1.02 | 1.0105 | ff 1.08 V | 0.9936 to 1.0105 | met |
+| supply_spread_1v20 (stretch) | at most 60 uA | 61.8 uA | tt 1.2 V, sample 9 | 47.0 to 61.8 | missed |
+| supply_spread_1v08 (stretch) | at most 60 uA | 62.3 uA | ff 1.08 V, sample 9 | 44.3 to 62.3 | missed |
+| op_ac to op_sat | 1 | 1 | every corner, temperature and sample | | met |
 
 The first seven rows are the specification's, the rest are the project's own
-(signoff/biquad_rows.toml). "met" means met on the schematic: every row stays on
-signoff/pending until the layout and its extraction exist. The table comes from
-`signoff run signoff/biquad.toml` in `.ci/run` on commit 1cc3ee7 (schematic,
-27 C, every corner, 40 samples for the Monte Carlo rows).
+(signoff/biquad_rows.toml and signoff/biquad.toml). "met" means met on the
+schematic, and every row stays on signoff/pending until the layout and its
+extraction exist. The figures come from `signoff run signoff/biquad.toml` of
+2026-12-25 on the tree of commit cdec2c5 (schematic, six corners, -40, 27 and
+85 C where a row asks, 40 samples for the Monte Carlo rows).
+
+The supply's spread beside its row comes from each sample's own operating
+point in the thd_mc and mc runs: 47.0 to 61.8 uA at tt 1.2 V (mean 53.8 uA,
+sigma 3.5 uA), and at 1.08 V 45.6 to 59.8 uA (tt), 44.3 to 57.5 uA (ss) and
+47.1 to 62.3 uA (ff). Five of the 40 samples at tt 1.2 V draw more than 60 uA.
 
 The ideal f0 comes from a lone copy of R1 and of C1 in the ac deck, drawn from
 the kit's devices with the filter's geometry. They read 10.00 kOhm and 10.00 pF
 at every corner, because no signoff corner sets the resistor or capacitor
 corner. Their mult of 1e6 scales the kit's mismatch term by 1e-3, so in a
 mismatch sample the ideal f0 is the corner's and f0_ratio carries only the
-filter's own mismatch (fifth review, finding 26). The lone copies of the first
-version drew a mismatch of their own, which added about 0.7 % of f0 spread.
+filter's own mismatch (fifth review, finding 26).
+
+## Temperature and power-up
+
+The first version latched at 85 C at tt 1.2 V, ff 1.2 V and ff 1.08 V, and
+after slow supply ramps at ss 1.08 V -40 C. The folded input stage keeps both X
+loops closed at every corner and temperature. The table gives f0_ratio, Q and
+the least Vds - Vdsat at the quiescent point and with node b 0.1 V under VCM
+(the trough of the THD row's signal).
+
+| corner | f0_ratio -40, 27, 85 C | Q -40, 27, 85 C | least margin, quiescent, -40, 27, 85 C (mV) | at the trough, -40 C (mV) | loop error, 85 C (mV) |
+|---|---|---|---|---|---|
+| tt 1.2 V | 0.972, 1.001, 1.028 | 0.974, 0.970, 0.972 | -13.2, -20.3, -26.5 | -13.2 | 0.21 |
+| tt 1.08 V | 0.965, 0.995, 1.022 | 0.997, 0.992, 1.002 | -15.8, -22.7, -28.8 | -24.7 | 0.29 |
+| ss 1.2 V | 0.966, 0.994, 1.021 | 0.994, 0.986, 0.988 | -17.6, -25.0, -31.9 | -29.0 | 0.22 |
+| ss 1.08 V | 0.963, 0.987, 1.013 | 1.047, 1.013, 1.024 | -20.1, -27.4, -34.2 | -57.7 | 0.33 |
+| ff 1.2 V | 0.980, 1.009, 1.037 | 0.956, 0.953, 0.955 | -9.1, -15.9, -21.3 | -9.2 | 0.22 |
+| ff 1.08 V | 0.973, 1.003, 1.033 | 0.975, 0.974, 0.983 | -11.7, -18.3, -23.6 | -11.7 | 0.28 |
+
+Every ramp, pulse, late bias and release comes back within 0.4 mV 5 us after
+it ends (recover bench at the six corners at 27 C, startup bench at ss 1.08 V
+-40 C and ff 1.2 V 85 C):
+
+| event | worst error after 5 us | where |
+|---|---|---|
+| supply ramp from 0 in 1 us | 0.031 mV | tt 1.2 V |
+| supply ramp from 0 in 10 us | 0.0005 mV | every corner |
+| IBIAS 20 us after VDD | 0.056 mV | ss 1.2 V |
+| 50 uA into or out of IN for 2 us | 0.002 mV | ss 1.2 V |
+| a and b released from each rail pair | 0.121 mV | tt and ff 1.2 V |
+| ramps of 30 us, 100 us, 300 us and 1 ms | 0.002 mV | ff 1.2 V 85 C |
+| release from each rail pair at the crossings | 0.379 mV | ss 1.08 V -40 C, both at VSS |
+
+## Saturation margin
+
+The plan asks every transistor of the signal path and the bias for at least
+50 mV of Vds over Vdsat at every corner and temperature. The sat bench prints
+each conveyor transistor's operating point twice, at the quiescent point and
+with 10 uA drawn out of IN, and benches/biquad/sat_margin.py names the least.
+No point reaches the row. At the quiescent point the least device is the bias
+mirror's leg into a servo tail at every corner: the servo pair's sources sit
+only 60 to 85 mV above VSS, so that leg runs at -9 to -34 mV. At node b's
+trough at ss 1.08 V -40 C the leg into an input tail sits at 23 mV of Vds
+against 81 mV of Vdsat (fifth review, finding 25).
+
+| attempt | least at the quiescent point | least at the trough | cost |
+|---|---|---|---|
+| chosen | -34 mV (servo tail, ss 1.08 V 85 C) | -58 mV (input tail, ss 1.08 V -40 C) | |
+| servo pair four times as wide (servo_wide) | -12 mV, +3 mV at every other point | -58 mV | THD 1.97, 5.44 and 1.26 % |
+| native followers of 4/0.5 um (native_narrow) | -27 mV | -65 mV | |
+| both | -27 mV | -65 mV | |
+
+The three attempts are conveyor study lines (the conveyor study document, Taken
+into the biquad). A wider servo pair lifts its tail but puts its gate on the
+loop node and slows the X loop. A narrower follower raises the input's shift
+where it is already large and not at the cold corner. The cold trough needs
+the shift that is linear in its current (a servoed current in a res_xhigh_po
+level shift), which is not built, so the row stays on signoff/pending with
+-57.7 mV.
 
 ## Monte Carlo
 
 The mc row needs 38 of 40 samples with both f0_ratio and q in their limits at
-each 1.08 V corner. No attempt reached it.
+each 1.08 V corner, and finding 26 of the fifth review adds its own rows: Q's
+mean within 1.5 % of 1, Q sigma at most 3.5 % and f0 sigma at most 1.5 %.
 
-| attempt | compensation | tt 1.08 V | ss 1.08 V | ff 1.08 V | f0 sigma | Q sigma |
-|---|---|---|---|---|---|---|
-| A (kept) | C_c 133 fF, R_a 2.35 kOhm, R_b 1.45 kOhm, C_a 2 pF | 33 of 39 | 29 of 39 | 30 of 40 | 2.9 % | 6.6 to 7.6 % |
-| B | C_c 590 fF, R_a 5.1 kOhm, R_b 2.2 kOhm, C_a 2 pF | 27 of 40 | 16 of 40 | 20 of 40 | 2.2 to 2.4 % | 9.2 to 10.4 % |
-| C | C_c 76 fF, R_a 1.8 kOhm, R_b 1.45 kOhm, C_a 2 pF | 34 of 40 | 26 of 37 | 36 of 40 | 2.9 to 3.0 % | 6.6 to 7.5 % |
+| corner | samples in both rows | f0 out | Q out | f0_ratio mean | f0 sigma | Q mean | Q sigma |
+|---|---|---|---|---|---|---|---|
+| tt 1.08 V | 24 of 40 | 10 | 8 | 1.001 | 5.04 % | 1.017 | 8.21 % |
+| ss 1.08 V | 23 of 40 | 10 | 10 | 0.994 | 5.06 % | 1.038 | 8.53 % |
+| ff 1.08 V | 26 of 40 | 11 | 5 | 1.011 | 5.03 % | 0.997 | 7.96 % |
+| target | 38 of 40 | | | 0.98 to 1.02 | at most 1.5 % | 0.985 to 1.015 | at most 3.5 % |
 
-Each attempt ran 40 fixed seeds at each corner with a development copy of the
-mc bench, and the counts give the samples in which the BP peak and both
-half-power points were found in its sweep. The signoff run of the kept design
-now gives 35, 32 and 30 of 40 at tt, ss and ff 1.08 V (0.875, 0.80 and 0.75).
-The first signoff run gave 34, 28 and 31, but two of its ss samples (5 and 37)
-were measured about operating points that the old ngspice start reached and a
-power-up does not, with f0_ratio 1.78 and 0.85 and Q 1.77 and 2.07. From a
-checked power-up they pass (0.982 and 0.966, 1.020 and 1.016, see Benches).
+The compensation centres the middle of the spread over corners, temperatures
+and the three means, so Q's mean is within 1.5 % at ff 1.08 V only (1.017 at
+tt and 1.038 at ss). The spread itself is the conveyor's. With both outputs at
+L 1 um each class-AB half has twice the first version's mismatch (gm/ID 16.8
+in 2/1 um, 9.2 % in the NMOS half by the sizing code), and alpha spreads 3.9 to
+6.7 % (FDCCII sizing document, Mismatch), so f0 spreads 5 % where the budget
+allows 1.5 %. Q spreads with the phase of L_X, which follows the servo's
+offset, as in the first version.
 
-| corner | samples in both rows | f0_ratio mean | f0 sigma | Q mean | Q sigma |
+| attempt | ss 1.08 V | f0 sigma | Q sigma | Q mean | note |
 |---|---|---|---|---|---|
-| tt 1.08 V | 35 of 40 | 0.996 | 2.8 % | 0.995 | 7.2 % |
-| ss 1.08 V | 32 of 40 | 0.986 | 2.8 % | 1.039 | 7.5 % |
-| ff 1.08 V | 30 of 40 | 1.008 | 2.8 % | 0.975 | 8.4 % |
-| target (finding 26) | 38 of 40 | | at most 1.5 % | 0.985 to 1.015 | at most 3.5 % |
+| first version (baseline) | 32 of 40 | 2.75 % | 7.47 % | 1.039 | L 2 um outputs, latched at 85 C |
+| drive (study) | 33 of 40 | 2.42 % | 6.33 % | 1.030 | first version with a stronger gate buffer, THD 9.6 % at ss |
+| short_bp (study) | 27 of 40 | 4.04 % | 5.51 % | 1.007 | L 1 um outputs with the mirror input stage |
+| replica (study) | 21 of 40 | 3.04 % | 7.13 % | 1.050 | Iq from a PMOS replica, no servo |
+| folded_short_bp25 with single-finger follower loads | 27 of 40 | 3.58 % | 7.46 % | 1.056 | loads 13 to 31 % over their unit at tt and ss |
+| chosen | 23 of 40 | 5.06 % | 8.53 % | 1.038 | |
 
-The means and sigmas are the stretch rows mc_f0_mean, mc_f0_sigma, mc_q_mean and
-mc_q_sigma, printed beside the count by every signoff run. On the ideal matrix
-the same samples give an f0 sigma of 0.49 % and a Q sigma of 0.59 % at most,
-which is the filter's own passive mismatch (doc/biquad_ideal.md). The Q
-spread is twice the plan's estimate of 1.22 times the alpha sigma. A 30-sample
-run of the gains bench on fdccii_nozap at tt 1.08 V shows why: alpha_an and
-alpha_bn spread 2.9 %, and their phases spread 0.8 and 1.1 degrees, while the
-beta phases spread 1.2 degrees (port A) and 1.7 degrees (port B), because the
-class-AB quiescent current and with it L_X follow the output devices' offset.
-At about 3.7 % of Q a degree, the phase spread alone costs 5 to 7 % of Q.
-Larger leads (B) make Q more sensitive to the same spread. Closing the row needs
-either output halves matched to about 1 % or an X loop whose speed does not
-depend on the class-AB current, and neither fits the 60 uA supply row, where
-the biquad already draws 55 to 56 uA. The row stays open with these figures.
+No lever of the study reaches the row. The two with the fewest misses, the
+first version and its drive attempt, keep the mirror input stage and latch at
+85 C (X loop error 0.50 to 0.58 V). The follower loads
+drawn in the bias unit's own 0.5 um fingers carry exactly their unit at every
+corner and bring the full FDCCII under its 60 uA row, and they cost about 1.3
+points of f0 sigma against one 2 um finger (the conveyor study document, Taken
+into the biquad). The remaining levers are the Q trim of the plan (a switched
+segment on the alpha_bn copy with static pins, searched in the mc bench) for
+Q, and longer output halves for f0, which the THD row pays for. Neither is
+built, so the rows stay on signoff/pending with these figures.
 
 ## Distortion
 
-BP THD at 10 uA peak is 7.1 % to 15.3 % over the corners, against 1 %. It
-grows in proportion to the input: 1.0 %, 3.0 % and 8.1 % at 1, 3 and 10 uA
-peak (tt 1.2 V, `signoff sim` of the thd bench with the amplitude changed), and
-the same starting from a power-up ramp, so it is not a start-up effect. Second
-order that grows with the signal points at the two halves of the class-AB
-copies: each "-" output is the sum of a mirrored NMOS half and a mirrored PMOS
-half, so any gain difference between the two fold paths turns into a
-rectified, even-order error. At the peak the folds lose 2 % to 15 % (the
-FDCCII document, the swing bench), which is finding 20 of the fourth review.
-The level-shifted fold that the plan asks for is not built. The row stays open
-with these figures, and no attempt on it was recorded in this change.
+BP THD at 10 uA peak and f0 is 1.16 % (tt 1.2 V), 2.08 % (tt 1.08 V), 2.06 %
+(ss 1.2 V), 3.83 % (ss 1.08 V), 0.81 % (ff 1.2 V) and 1.27 % (ff 1.08 V),
+against 1 %, and 0.78 to 2.86 % over 40 samples at tt 1.2 V. The first
+version gave 7.1 to 15.3 %. Its THD was the X ports' tracking error while the
+class-AB halves crossed over, and speed at the crossover mends it: L 1 um on
+the outputs, copies and folds, BP straight from port B's gates, and the folded
+input stage, which with the short outputs took the ff corner from 15 % to
+about 1 %. At ss 1.08 V port A's
+NMOS gate meets the fold cascode at the sink peak, so the ss corner is the
+worst.
 
-## Stability and recovery
+| attempt (conveyor study) | tt 1.2 V | ss 1.08 V | ff 1.2 V | why it was not kept |
+|---|---|---|---|---|
+| short | 2.70 % | 3.25 % | 9.77 % | ff, and latched at ff 1.2 V 85 C |
+| folded_short_bp_ahuja, 392 fF Ahuja capacitors | 1.03 % | 2.75 % | 0.90 % | Q 1.17 at ss 1.08 V -40 C |
+| combined (replica bias, 392 fF) | 1.99 % | 2.13 % | 2.24 % | 15 of 40 samples |
+| folded_short_bp25, port B at 2.5 uA | 1.16 % | 3.52 % | 0.88 % | zout_bp 0.949 MOhm |
+| chosen | 1.16 % | 3.83 % | 0.81 % | |
+
+The best worst-corner figure of the attempts is 2.24 % (combined), and it
+gives up the Monte Carlo and operating-point rows that come before THD in the
+plan's order. The row stays on signoff/pending.
+
+## Output impedance
+
+BP is a direct copy of port B's output devices and measures 1.11 to 1.25 MOhm
+at 100 kHz. HP is ZANC and ZBNC in parallel, each a fold output at L 1 um, and
+measures 0.53 to 0.62 MOhm against 1 MOhm.
+
+| attempt | zout_bp | zout_hp |
+|---|---|---|
+| first version, L 2 um | 1.64 to 1.78 MOhm | 0.83 to 0.89 MOhm |
+| folded_short_bp25, L 1 um, port B at 2.5 uA | 0.95 to 0.99 MOhm | 0.49 to 0.55 MOhm |
+| chosen, L 1 um, port B at 2 uA | 1.11 to 1.25 MOhm | 0.53 to 0.62 MOhm |
+
+Output resistance goes with L / I, so the row needs about 2 MOhm from each HP
+copy. That is a cascode on the fold outputs or L 2 um on them, and the latter
+brings back the fold's lag and the first version's THD. The cascoded fold is
+not built, so zout_hp stays on signoff/pending with 0.53 MOhm.
+
+## Stability
 
 | case | tt 1.2 V | ss 1.08 V | ff 1.2 V |
 |---|---|---|---|
-| 10 uA step, LP held, settled to 1 % | 1.00 us | 1.01 us | 1.37 us |
-| 10 uA step, LP held, 0 pF at IN | 1.16 us | 1.19 us | 1.47 us |
-| 0.2 uA step, LP open, loop error left after 50 us | 615 mV p-p | 605 mV p-p | 423 mV p-p |
-| port A margin, LP held, 0.5 pF | 42.5 deg | 46.3 deg | 45.5 deg |
-| port A margin, LP open, 0.5 pF | -42.6 deg | -37.3 deg | -36.5 deg |
-| port A margin, LP open, 0 pF | 38.8 deg | 38.5 deg | 32.1 deg |
-| port A margin, LP held, 2 pF | 23.3 deg | 27.7 deg | 28.0 deg |
-| port A margin, LP open, 2 pF | -29.3 deg | -25.1 deg | -26.8 deg |
-| port B margin, every case | 55 to 59 deg | 55 to 59 deg | 55 to 68 deg |
-| 50 uA pulse into IN, error 5 us after | 549 mV | 0.001 mV | 562 mV |
+| port A margin, LP held, 0.5 pF | 21.2 deg | 24.5 deg | 21.0 deg |
+| port A margin, LP held, 0 pF | 33.5 deg | 35.7 deg | 33.5 deg |
+| port A margin, LP held, 2 pF | -14.4 deg | -5.5 deg | -16.1 deg |
+| port A margin, LP open, 0.5 pF | -128 deg | -117 deg | -131 deg |
+| port B margin, every case at 0 uA of DC input | 32.0 to 34.5 deg | 35.9 to 37.5 deg | 31.7 to 34.5 deg |
+| 10 uA step, LP held, settled to 1 % | 0.96 us | 0.99 us | 0.95 us |
+| 0.2 uA step, LP open, ringing left after 50 us | 544 mV p-p | 447 mV p-p | 587 mV p-p |
 
-The table comes from `signoff sim` of the settle, pm and recover benches at
-three corners on the first version (the 2 pF row from the conveyor study's
-baseline, whose pm deck gained that case), and the signoff run of this change gives
-the same figures within the tolerances of Benches below. Its worst figures are
--45.4 degrees (pm, -180 at ff 1.2 V with +10 uA of DC input, see below),
-423 to 641 mV of ringing and 562 mV (recover). With LP held the
-filter settles well inside the 3 us row. With LP open, port A
-sees only the 0.5 pF at IN, its loop has no margin left and it limit-cycles at
-about 0.6 V peak to peak, so the settle, ringing_open and pm rows are missed.
-The pm bench cuts each X loop at its sense follower's output and combines seven
-ac runs by superposition (Blackman's impedance ratio), which agreed within 0.4
-degree with a double injection at the follower gate in a scratch copy. We
-tried a damping network from IN to VCM (10 kOhm with 1 pF, and 5 kOhm with
-2 pF): the open-LP margin with 0.5 pF rose to -8 and -3 degrees, the one with
-0 pF fell to 6 and 3 degrees, and Q fell to 0.77 and 0.30, so it was not kept.
+The pm bench cuts each X loop at its sense follower's output and combines
+seven ac runs by superposition. With LP open, port A sees only the capacitance
+at IN and limit-cycles, as in the first version, so settle, ringing_open, pm
+and pm_2p are missed. With LP held the filter settles its 10 uA step within
+the 3 us row. A 242 fF or 392 fF Ahuja capacitor gives port A 47 and 69
+degrees held (conveyor study, folded_short_bp_ahuja11 and folded_short_bp_ahuja),
+but moves Q at ss 1.08 V -40 C to 1.13 and 1.17, and Q comes first in the plan's
+order. The first version's damping network from IN to VCM lost Q to 0.77 and
+0.30. The rows stay on signoff/pending.
 
-A 50 uA pulse into IN latches the filter at tt and ff 1.2 V with node a at
-1.15 V and node b at 1.04 V, and the supply ramp and the outward pulse
-recover. The latch is a second DC state. A power-up with +10 uA of DC input
-at ff 1.2 V lands on it as well, in the conditions bench and in the pm bench,
-whose loops then have no crossover and count as -180 degrees.
+## Datasheet
+
+### Input
+
+IN is not a virtual ground. XA follows Y1 - Y2 + Y3, which is node b's voltage
+in this connection, so IN sits at VCM plus node b's signal (0.1 V peak at f0
+for 10 uA peak) and a DC input current moves it by I R1 (conditions below).
+Any capacitance at IN sits across R1 while LP is held and lowers Q. The
+conditions bench powers the filter up with each C_IN:
+
+| C_IN | tt 1.2 V | tt 1.08 V | ss 1.2 V | ss 1.08 V | ff 1.2 V | ff 1.08 V | ideal matrix |
+|---|---|---|---|---|---|---|---|
+| 0 pF (1 fF) | 1.037 | 1.063 | 1.055 | 1.087 | 1.019 | 1.043 | 1.000 |
+| 0.5 pF (the rows) | 0.970 | 0.992 | 0.986 | 1.013 | 0.953 | 0.974 | 0.952 |
+| 1 pF | 0.906 | 0.925 | 0.921 | 0.944 | 0.891 | 0.908 | 0.909 |
+| 2 pF | 0.787 | 0.798 | 0.799 | 0.811 | 0.775 | 0.785 | 0.833 |
+
+The table gives Q, and f0 rises by 2.3 to 2.9 % from 0 to 2 pF. Q stays
+inside its row with 0.5 pF at every corner and with 1 pF at all but ff 1.2 V
+(0.891), so the pad, the wiring and the source together may bring about
+0.5 pF. With 2 pF port A also loses its margin (pm_2p, Stability). A
+photodiode needs the next release's current buffer in front of IN.
+
+### LP load
+
+The LP current leaves through R1's lower end, and the load must hold LP at VCM.
+A load resistance R_L adds to R1, and f0 and Q both go with 1 / sqrt(R1 +
+R_L), so 100 Ohm costs 0.5 % of each. With LP open, G1 falls to about 1 / (1.01
+MOhm) through the internal hold resistor, f0 to 0.24 MHz and Q to 0.14, and
+port A limit-cycles (Stability), so LP must never be left open in use.
+
+### Cascading
+
+A second biquad's IN can't take the first one's LP, because IN follows its own
+node b and does not hold LP at VCM (the corner of the pair falls to about half,
+on the ideal matrix too). A cascade takes BP or HP into the next IN, or LP
+through a current buffer. BP and HP then see the next IN's signal swing of
+0.1 V peak at f0, which is 0.1 uA into BP's 1.1 MOhm (1 % of 10 uA) and 0.2 uA
+into HP's 0.53 MOhm.
+
+### Noise
+
+`make noise` runs benches/biquad/noise.sp at the six corners. LP, BP and HP
+are held at VCM, IN is driven from an ideal current source with its 0.5 pF,
+and the output currents are read through 1 V/A sensors. The input-referred
+figure is the BP output noise at f0 divided by the BP gain at f0. These are
+datasheet figures, and no row holds them.
+
+| corner | input-referred at f0 | BP at f0 | BP, 10 kHz to 10 MHz | LP, 10 kHz to 10 MHz | dynamic range, BP at 10 uA peak |
+|---|---|---|---|---|---|
+| tt 1.2 V | 21.8 pA/rtHz | 22.4 pA/rtHz | 83.7 nA rms | 79.4 nA rms | 38.5 dB |
+| tt 1.08 V | 22.4 pA/rtHz | 23.4 pA/rtHz | 86.4 nA rms | 82.6 nA rms | 38.3 dB |
+| ss 1.2 V | 21.8 pA/rtHz | 22.6 pA/rtHz | 84.6 nA rms | 80.5 nA rms | 38.5 dB |
+| ss 1.08 V | 22.5 pA/rtHz | 23.9 pA/rtHz | 86.1 nA rms | 83.7 nA rms | 38.3 dB |
+| ff 1.2 V | 21.8 pA/rtHz | 22.1 pA/rtHz | 82.7 nA rms | 78.3 nA rms | 38.6 dB |
+| ff 1.08 V | 22.4 pA/rtHz | 23.2 pA/rtHz | 86.1 nA rms | 81.8 nA rms | 38.3 dB |
+
+The figures come from `make noise` of 2026-12-25 on the tree of commit
+cdec2c5. The kit draws each res_xhigh_po body as a behavioural resistor, which
+ngspice treats as noiseless, so only the resistor heads are counted. R1 and R2
+would add 1.29 pA/rtHz each in quadrature, 22.00 against 21.92 pA/rtHz at tt
+1.2 V in a scratch run, so every figure is low by up to about 1 %.
+
+Nearly all of the noise at f0 comes from the input stages of the two X loops.
+Each loop holds its X port at the sum of its Y inputs, so the noise of its
+pairs, fold sources, fold load and input followers appears as an error
+voltage at the port. Port A's error sits at IN across R1 and becomes an input
+current of v / R1. Port B's sits at XB, which follows node a, and reaches IN
+through node a's capacitance (C2 and C_a, 11.2 pF) as w0 C v. The two paths are
+in quadrature, so the followers on Y1 and Y2, which feed both ports, add in
+power like every other source.
+
+benches/biquad/noise_estimate.py estimates the figure at tt 1.2 V by hand from
+the operating point that benches/biquad/noise_op.sp prints. Each device's
+channel noise is 4kT gamma gm, referred to its port's X through the pair's gm
+and the X follower's gain, and to IN through 1/R1 or w0 C. The kit's BSIM4
+cards use the holistic thermal-noise model, which gives far more than the
+long-channel 2/3 at these densities. Measured on lone fingers at their
+quiescent voltages, gamma is 1.55 to 1.79 for the nfet_01v8_lvt pair, load and
+sink fingers, 0.86 for the pfet_01v8_lvt fold sources and 1.10 for the native
+followers, and the estimate uses 1.65, 0.86 and 1.10. The fold load's noise
+enters below the fold cascode, which passes only 0.77 of a fold-node current
+because the fold sources and the pairs shunt it with 3.0 uS against its 10 uS.
+
+| source | noise bench, share of power at f0 | estimate, share |
+|---|---|---|
+| port B pairs | 20.6 % | 22.3 % |
+| port A pairs | 15.6 % | 17.8 % |
+| port B fold load | 12.5 % | 11.7 % |
+| port A fold load | 9.5 % | 9.3 % |
+| followers on Y1 and Y2 | 13.4 % | 13.4 % |
+| fold sources, port B and port A | 11.5 % | 12.1 % |
+| followers on XA, XB, Y3 and Y4 | 12.9 % | 13.4 % |
+| outputs, Z copies and their folds | 3.1 % | left out |
+| bias, fold cascodes and resistor heads | 1.0 % | left out |
+| total | 21.92 pA/rtHz | 21.14 pA/rtHz |
+
+The estimate (21.14 pA/rtHz) is 2.9 % under the bench at tt 1.2 V
+(21.77 pA/rtHz), about what the output stage and the bias leave out. With
+gamma at 2/3 it would give 14.7 pA/rtHz, a third short.
+tests/test_noise_estimate.py runs both decks at tt 1.2 V and holds the
+estimate within 25 % of the bench. The bench's shares come from ngspice's
+per-device contributions in a scratch copy of the noise deck, run on the
+netlist with port B at 2.5 uA and C_a of mim_2_w17p79_l17p79, whose input
+stage is the same; that run read 21.92 pA/rtHz.
 
 ## Conditions
 
-`make conditions` (`signoff sim signoff/biquad.toml conditions`, in `.ci/run`
-on commit 1cc3ee7). These are datasheet figures and no row holds them. Each
-case powers up with its condition applied.
+`make conditions` (`signoff sim signoff/biquad.toml conditions`) gives these
+datasheet figures, and no row holds them. Each case powers up with its
+condition applied. The run is of 2026-12-25 on the tree of commit cdec2c5.
 
 | case | corner | V(IN) | V(a) | V(b) | I(LP) | f0 | Q | BP peak |
 |---|---|---|---|---|---|---|---|---|
-| VCM through 100 Ohm | tt_1v20 | 0.600 V | 0.603 V | 0.604 V | 0.02 uA | 1.582 MHz | 0.995 | 1.096 |
-| VCM through 100 Ohm | ss_1v08 | 0.540 V | 0.538 V | 0.538 V | -0.04 uA | 1.559 MHz | 1.063 | 1.072 |
-| VCM through 100 Ohm | ff_1v20 | 0.601 V | 0.607 V | 0.608 V | 0.08 uA | 1.592 MHz | 1.038 | 1.201 |
-| -10 uA DC input | tt_1v20 | 0.501 V | 0.603 V | 0.505 V | -9.87 uA | 1.600 MHz | 0.969 | 1.077 |
-| -10 uA DC input | ss_1v08 | 0.441 V | 0.538 V | 0.439 V | -9.93 uA | 1.588 MHz | 1.049 | 1.076 |
-| -10 uA DC input | ff_1v20 | 0.502 V | 0.606 V | 0.509 V | -9.81 uA | 1.614 MHz | 0.980 | 1.142 |
-| +10 uA DC input | tt_1v20 | 0.699 V | 0.604 V | 0.703 V | 9.90 uA | 1.594 MHz | 0.996 | 1.103 |
-| +10 uA DC input | ss_1v08 | 0.638 V | 0.539 V | 0.637 V | 9.85 uA | 1.571 MHz | 1.045 | 1.052 |
-| +10 uA DC input | ff_1v20 | 0.630 V | 1.169 V | 0.911 V | 3.04 uA | latched | | |
-| LP open | tt_1v20 | 0.613 V | 0.603 V | 0.616 V | | 0.226 MHz | 0.13 | 0.92 |
-| LP open | ss_1v08 | 0.659 V | 0.518 V | 0.559 V | | 0.286 MHz | 0.11 | 0.85 |
-| LP open | ff_1v20 | 0.673 V | 0.608 V | 0.681 V | | 0.233 MHz | 0.12 | 0.92 |
+| VCM through 100 Ohm | tt 1.2 V | 0.601 V | 0.600 V | 0.601 V | 0.11 uA | 1.584 MHz | 0.987 | 1.047 |
+| VCM through 100 Ohm | ss 1.08 V | 0.540 V | 0.540 V | 0.540 V | 0.01 uA | 1.560 MHz | 1.031 | 1.081 |
+| VCM through 100 Ohm | ff 1.2 V | 0.602 V | 0.600 V | 0.602 V | 0.23 uA | 1.596 MHz | 0.970 | 1.037 |
+| -10 uA DC input | tt 1.2 V | 0.503 V | 0.599 V | 0.503 V | -9.73 uA | 1.594 MHz | 0.970 | 1.030 |
+| -10 uA DC input | ss 1.08 V | 0.442 V | 0.539 V | 0.442 V | -9.83 uA | 1.570 MHz | 1.028 | 1.073 |
+| -10 uA DC input | ff 1.2 V | 0.504 V | 0.599 V | 0.504 V | -9.60 uA | 1.606 MHz | 0.952 | 1.019 |
+| +10 uA DC input | tt 1.2 V | 0.699 V | 0.601 V | 0.699 V | 9.93 uA | 1.593 MHz | 0.971 | 1.028 |
+| +10 uA DC input | ss 1.08 V | 0.638 V | 0.541 V | 0.639 V | 9.84 uA | 1.570 MHz | 1.012 | 1.062 |
+| +10 uA DC input | ff 1.2 V | 0.700 V | 0.601 V | 0.701 V | 10.04 uA | 1.605 MHz | 0.955 | 1.019 |
+| LP open | tt 1.2 V | 0.624 V | 0.601 V | 0.624 V | | 0.241 MHz | 0.14 | 0.92 |
+| LP open | ss 1.08 V | 0.519 V | 0.541 V | 0.519 V | | 0.246 MHz | 0.15 | 0.92 |
+| LP open | ff 1.2 V | 0.665 V | 0.601 V | 0.666 V | | 0.238 MHz | 0.14 | 0.92 |
 
-The 100 Ohm of VCM source resistance moves f0 by less than 1 %. A DC input
-current leaves through R1 and shifts IN and node b by I R1 (0.1 V for 10 uA)
-while node a stays at VCM, so f0 and Q barely move, except at ff 1.2 V with
-+10 uA, where the bench lands on the latched state. With LP open, G1 becomes
-about 1 / (1.01 MOhm), so f0 falls towards a tenth and Q towards 0.1. These
-figures are small-signal figures about an operating point that port A does not
-hold (it limit-cycles, see above), and V(IN) moves with how the operating point
-is reached (0.17 V at ss 1.08 V from the first version's solver start, 0.66 V
-from the power-up), so an open LP pin is not a state the filter can be used
-in. The other three
+A DC input current leaves through R1 and moves IN and node b by I R1 while
+node a stays at VCM, and f0 and Q barely move. The first version latched with
++10 uA at ff 1.2 V, and the second version holds there. The other three
 corners are in build/signoff/biquad_conditions after `make conditions`.
 
 ## Ideal matrix beside the transistors
@@ -248,11 +438,10 @@ corners are in build/signoff/biquad_conditions after `make conditions`.
 doc/biquad_ideal.md has every row of both runs side by side, written by
 `make ideal` (benches/biquad/ideal.toml on the same decks, with the Verilog-A
 matrix in place of the conveyor and without the compensation elements). The
-ideal filter draws the 1 uA bias only, meets f0 within 0.02 %, and has Q of
-0.952 and a BP peak of 0.952 because of the 0.5 pF at IN (finding 6 of the
-first review predicted 0.952). Its THD is 0.0015 %, so the whole of the
-measured THD is the conveyor's. The pm bench needs the conveyor's sense
-followers and zout an output impedance, so neither runs on the matrix.
+ideal filter meets f0 within 0.02 % and has Q of 0.952 and a BP peak of 0.952
+because of the 0.5 pF at IN. Its THD is 0.0015 %, so the whole of the measured
+THD is the conveyor's. The pm, sat and startup benches need the conveyor's
+inner nets and zout an output impedance, so none of them runs on the matrix.
 
 ## Benches
 
@@ -264,136 +453,66 @@ analysis runs this power-up for itself, and an ac run keeps its result as a plot
 of its own. benches/biquad/op_check.inc then reads the deck's first operating
 point before any figure is taken. IN, a and b must lie within 50 mV of the
 rails and the VDD current between 0 and 1 mA. The verdict is printed as
-op_physical and held by one row a bench (op_ac to op_pm) at every corner and
-sample, so a sample is measured about a state that can exist or fails its row,
-and is never left out. The transients are trapezoidal and power up for
-themselves, so thd, settle and recover also hold the first point of each
-transient that starts from the quiescent state to the checked one, within 1 mV
-summed over IN, a and b.
+op_physical and held by one row a bench (op_ac to op_sat) at every corner,
+temperature and sample, so a sample is measured about a state that can exist
+or fails its row, and is never left out. The transients are trapezoidal and
+power up for themselves, so thd, settle and recover also hold the first point
+of each transient that starts from the quiescent state to the checked one,
+within 1 mV summed over IN, a and b. The 20 ns ceiling and Gear integration
+come from two samples of the first version that landed far outside the rails
+at 50 ns.
 
-The step ceiling and the integration method come from two samples that
-landed far outside the rails. At a 50 ns ceiling, mc sample 35 at ss 1.08 V
-came out with IN at 2.17 V, b at -1.15 V and -6.7 mA in VDD, and thd_mc sample
-36 at tt 1.2 V (trapezoidal) with IN at 2.29 V and -21.5 mA. At 20 ns and at
-10 ns each comes out at one state (sample 35: IN 0.545 V, b 0.5448 V,
-59.79 uA), and so does a plain transient with a 1 us supply ramp for sample 35
-(59.79 uA from 10 us to 40 us). Trapezoidal integration leaves ringing on the
-last step that moves the branch currents: 56.5 against 55.0 uA at tt 1.2 V, with
-the node voltages within 0.3 mV. The first version's ac deck took six
-operating points at a 100 ns ceiling, each from whatever state the analysis
-before it left, and a sample of a fresh seed (ss 1.08 V, `--seed 20261224`,
-the 36th) came out with IN at -2.56 V and 61 mA in the LP source that way.
-From the power-up it sits at IN 0.539 V, a 0.530 V, b 0.537 V and 61.8 uA,
-with f0_ratio 0.971 and Q 1.004, and passes. All 40 samples of that seed are physical, and 32 pass
-both rows (`signoff sim signoff/biquad.toml mc --corner ss_1v08 --seed
-20261224`).
+| bench | events | judged |
+|---|---|---|
+| recover | 50 uA into and out of IN for 2 us; VDD, VCM and IBIAS from 0 in 1 us and in 10 us; VDD and VCM in 10 us with IBIAS from 20 us; a and b clamped to each rail pair through the power-up and released at 1 us | larger error of a and b over 1 us, 5 us after each event |
+| startup | ramps of 30 us, 100 us, 300 us and 1 ms at a 100 ns ceiling, and the four releases | as recover, at ss 1.08 V -40 C and ff 1.2 V 85 C |
+| sat | quiescent point, then 10 uA drawn out of IN | every conveyor transistor's Vds - Vdsat, the bias-off pull-up, the dummy pair gates and the leg into the triode switch left out |
+| pm | superposition of seven ac runs, 0, 0.5 and 2 pF at IN, LP held and open, 0 and +-10 uA | pm_deg over 0 and 0.5 pF, pm_2p_deg over 2 pF |
+| conditions | LP open, VCM through 100 Ohm, -10 and +10 uA, C_IN of 0, 1 and 2 pF | datasheet figures |
+| noise | ac noise from 10 kHz to 10 MHz | datasheet figures |
+
+The judged windows carry breakpoints every 12.5 ns, which hold the time step
+near that size there while the step ceiling elsewhere is coarse, so a 1 ms
+ramp costs about 100 CPU seconds.
 
 ### Cost
 
-The signoff run of the first version took 64 CPU minutes on 8 cores, and this
-one takes 36 (2,153 CPU s on 8 cores and 2,046 on 2, in `.ci/run` on commit
-1cc3ee7). Each signoff run prints the CPU table below
-(barnacle/cputime.py reads the last lines of every run's ngspice log), with the
-budget of each bench on the extracted netlist from benches/cpu_budget.toml.
+Each signoff run prints the CPU table of its benches (barnacle/cputime.py reads
+the last lines of every run's ngspice log), with each bench's budget on the
+extracted netlist from benches/cpu_budget.toml. The biquad's budget is 4800 CPU
+s in all, shared in proportion to each bench's schematic CPU.
 
-| bench | runs | first version, 8 cores | this change, 8 cores | this change, 2 cores |
-|---|---|---|---|---|
-| ac | 6 | 46 | 26 | 18 |
-| mc | 120 | 802 | 528 | 418 |
-| thd | 6 | 141 | 69 | 65 |
-| thd_mc | 40 | 868 | 454 | 399 |
-| settle | 6 | 718 | 441 | 454 |
-| recover | 6 | 269 | 95 | 97 |
-| pm | 6 | 752 | 350 | 398 |
-| zout | 6 | 70 | 36 | 36 |
-| supply | 3 | 13 | 25 | 22 |
-| offset | 6 | 17 | 43 | 42 |
-| four faults, ac | 24 | 157 | 86 | 97 |
-| total | 229 | 3,853 | 2,153 | 2,046 |
+| bench | runs | CPU s, 8 cores | share |
+|---|---|---|---|
+| settle | 6 | 880 | 22.8 % |
+| thd_mc | 40 | 780 | 20.2 % |
+| mc | 120 | 557 | 14.4 % |
+| pm | 6 | 496 | 12.8 % |
+| recover | 6 | 436 | 11.3 % |
+| startup | 2 | 195 | 5.0 % |
+| sat | 18 | 144 | 3.7 % |
+| thd | 6 | 87 | 2.2 % |
+| ac | 18 | 83 | 2.2 % |
+| offset | 6 | 60 | 1.6 % |
+| zout | 6 | 39 | 1.0 % |
+| supply | 3 | 31 | 0.8 % |
+| three faults, ac | 18 | 77 | 2.0 % |
+| total | 255 | 3,865 | |
 
-The figures are CPU seconds. Those of the first version are each run's wall
-time (one thread a run, 8 runs on 8 cores) from the file times of its signoff
-run on commit 95f9c04, because its decks did not print their CPU time. The
-biquad's signoff run took 1,121 s on 2 cores (2,162 s on the first version)
-and 335 s on 8. The supply and offset benches grew, because each now powers up
-twice, for 10 us and for 20 us, where the first version ran one 60 us
-transient at a 100 ns ceiling.
-
-| bench | change |
-|---|---|
-| ac, mc | one sweep of 1321 points from 10 kHz to 20 MHz holds every figure, so the deck powers up once where it did six times |
-| thd, thd_mc | the input starts at the settled operating point instead of 10 us later, and 100 steps a period instead of 200 |
-| settle | the steps come 0.1 us after the start instead of 1 us, the held-LP runs end 5 us after the step instead of 10 us, at a 5 ns ceiling instead of 2 ns |
-| recover | the pulses come at 0.1 us and the run ends 6 us after them, at a 20 ns ceiling, and the supply ramp runs at a 50 ns ceiling with breakpoints every 12.5 ns in its judged window |
-| pm, zout, supply, offset | the power-up in place of ngspice's gmin and source stepping, which failed here and took 4.5 s for each operating point of pm |
-
-The THD's steps a period were chosen by a convergence run (tt 1.2 V and
-ss 1.08 V, input from the settled operating point):
-
-| steps a period | tt 1.2 V | ss 1.08 V |
-|---|---|---|
-| 100 | 8.051 % | 9.489 % |
-| 200 | 7.987 % | 9.511 % |
-| 400 | 8.076 % | 9.460 % |
-
-100 steps lie within 0.3 % of the figure at 400, where 200 lay 0.5 to 1.1 %
-off, so the figure is held to 1 % of itself.
-
-### Figures before and after
-
-Every figure of every changed bench at tt 1.2 V and ss 1.08 V, from the
-signoff runs of the first version (95f9c04) and of this change (1cc3ee7). The
-supply row is at 1.2 V only, so its second column is ss 1.2 V.
-
-| figure | tt 1.2 V before | tt 1.2 V after | ss 1.08 V before | ss 1.08 V after | held to |
-|---|---|---|---|---|---|
-| f0_ratio | 1.0037 | 1.0037 | 0.9888 | 0.9887 | 0.1 % |
-| q | 0.9738 | 0.9741 | 1.0450 | 1.0436 | 0.3 % |
-| bp_gain | 1.0783 | 1.0781 | 1.0561 | 1.0555 | 0.3 % |
-| lp_gain | 0.9885 | 0.9885 | 0.9887 | 0.9887 | 0.1 % |
-| hp_rejection | 0.01215 | 0.01215 | 0.01208 | 0.01208 | 0.3 % |
-| hp_gain | 1.2734 | 1.2734 | 1.2396 | 1.2391 | 0.3 % |
-| lp_rejection | 1.1976 | 1.1983 | 1.1813 | 1.1809 | 0.3 % |
-| idd_ua | 54.995 | 54.994 | 55.276 | 55.275 | 0.01 uA |
-| lp_offset_na | 15.05 | 15.05 | 38.58 | 38.58 | 0.1 nA |
-| zout_bp_mohm | 1.6893 | 1.6893 | 1.7769 | 1.7770 | 0.1 % |
-| zout_hp_mohm | 0.8555 | 0.8556 | 0.8851 | 0.8852 | 0.1 % |
-| thd_bp_pct | 7.987 | 8.051 | 9.514 | 9.491 | 1 % of the figure |
-| settle_held_us | 0.995 | 0.996 | 1.007 | 1.006 | 0.01 us |
-| settle_held_0p_us | 1.163 | 1.161 | 1.186 | 1.186 | 0.01 us |
-| settle_open_us | 49.996 | 49.996 | 49.996 | 49.996 | 0.01 us |
-| ringing_open_mv | 615.0 | 615.1 | 604.8 | 604.9 | 1 % |
-| recover_mv | 549.2 | 549.2 | 0.063 | 0.005 | 0.1 % latched, under 1 mV recovered |
-| quiescent_error_mv | 3.90 | 3.41 | 1.70 | 1.63 | 1 mV |
-| pm_deg | -45.35 | -45.37 | -39.10 | -39.11 | 0.2 degrees |
-
-Every figure holds its tolerance. The recovered errors and loop_lock's
-quiescent error fall by up to 0.5 mV because the quiescent point they are taken
-against is now settled. The first version's came from a 10 us transient at a
-100 ns ceiling. The Monte Carlo counts moved where samples had been measured
-about other states (see Monte Carlo). The same holds for thd_mc: its sample 31
-read 4.06 % and now reads 15.07 %, and a plain transient with a 1 us supply
-ramp lands on the new state (46.79 uA, a 0.585 V, b 0.619 V) and not on the
-old one. The rows that use the open-LP error are unaffected, but the error
-left at the end of that run (error_open_mv, a datasheet figure) is the
-instantaneous value of port A's limit cycle and moves with where the run ends
-(33 to 198 mV at tt 1.2 V).
-
-The slowdown of an extracted netlist is not measured yet, and 4 is assumed
-until the FDCCII's extraction measures it (fifth review, finding 28). At that
-slowdown the biquad's benches would take about 140 CPU minutes, almost twice
-the budget that 2 cores for 60 minutes leave them, so the budget table marks
-every biquad bench over. The largest are settle, where port A's limit cycle
-holds the open-LP run at its 5 ns ceiling for 50 us, and the two Monte Carlo
-benches. Slow ramps of the next issue run as the recover deck's does: a coarse
-step ceiling, and breakpoints only in the window where the state is judged.
+The figures come from the signoff run above, on 8 cores with other runs
+beside it, in which the fourth fault (zbpc_small) did not build. The biquad's
+benches cost 3,865 CPU s where the first version's cost 2,153: the folded
+conveyor simulates about 1.4 times slower, the ac bench
+runs at three temperatures, recover has five more events, and sat and startup
+are new. CI_TIMES
 
 ## Not run
 
 - The layout, DRC, LVS and extraction of the biquad (step 6); every row is on
   the schematic.
-- The crossings (ss -40 C 1.08 V, ff 85 C 1.08 V, passive corners) of the
-  biquad, so study:crossings stays open.
-- The X loops at +-10 uA of port current: the pm bench's DC input leaves
-  through R1 with no port current, so it does not test the class-AB gm rise.
+- The passive corners (ss and ff devices against high and low resistor and
+  capacitor corners); no signoff corner sets them.
+- The recover bench at -40 C and 85 C; the crossings run the startup bench
+  (slow ramps and releases) only.
+- Q trim, the cascoded fold outputs and the cold-end level shift.
 - alpha and beta extracted into (9a) and (9b) (step 7).

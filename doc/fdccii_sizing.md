@@ -258,6 +258,7 @@ meets the output impedance row at both.
 | resistive Z_X, ss 1.08 V and ff 1.2 V | 90 and 93 Ohm | -14 and -26 Ohm (port A), -62 and -67 Ohm (port B) |
 | supply current, tt 1.2 V | 55.0 uA by count | 55.8 uA (supply) |
 | gates at Iq plus 14.1 uA, ss 1.08 V, -40 C | NMOS 0.773 V, PMOS 0.211 V | 0.778 V and 0.212 V (swing) |
+| gp - gn at Iq, ss 1.08 V -40 C and ff 1.2 V 85 C | -0.233 V and +0.412 V | -0.229 V and +0.390 V (port A in the biquad's sat bench) |
 | + copy and - output sigma | 5.74 % and 8.12 % at tt | 3.9 to 4.8 % and 6.0 to 6.7 % at ss 1.08 V |
 | phase of a 1:1 pfet_01v8_lvt mirror of 6.4/4 um at 2 uA at f0, tt 1.2 V | 9.19 degrees lag | 8.73 degrees and 0.988 (benches/study/mirror_lag.sp) |
 
