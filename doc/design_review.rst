@@ -422,5 +422,5 @@ is now the generator's default, and the biquad holds the new rows (the biquad do
        extracted biquad still needs about twice its budget, so the budget
        table marks its benches over, and the extraction step must measure the
        slowdown and cut again. The second version's rows raise the biquad to
-       3,865 CPU s (the biquad document, Cost), and the 2-core CI time is in
+       2,903 CPU s on 2 cores (the biquad document, Cost), and the 2-core CI time is in
        the README.

@@ -52,6 +52,7 @@ def read(cell, tmp_path):
     ("follower_w10_l0p5_f1_lw0p415_ll2", "load_w"),
     ("follower_w10_l0p5_lw1_ll2", "name"),
     ("follower_w10_l0p5_f1_lw1_ll2_lf0", "load_fingers"),
+    ("follower_w10_l0p5_f1_lw1_ll2_lf1", "load_fingers"),
     ("follower_w10_l0p5_f1_lw1_ll2_lf3", "load_w"),
     ("follower_w10_l0p5_f1_lw1_ll2_lf4", "load_w"),
 ])

@@ -84,6 +84,9 @@ def name(w, l, fingers, load_w, load_l, load_fingers=1):
 
 def parse(match):
     w, l, fingers, load_w, load_l, load_fingers = match.groups()
+    if load_fingers is not None and int(load_fingers) == 1:
+        # one name a cell
+        raise ParameterError("load_fingers", "a load of one finger is named without _lf1")
     return {"w": number_value(w), "l": number_value(l), "fingers": int(fingers),
             "load_w": number_value(load_w), "load_l": number_value(load_l),
             "load_fingers": int(load_fingers) if load_fingers else 1}

@@ -50,20 +50,25 @@ schematic only, and several of the biquad's rows are missed (doc/biquad.md).
 CI must end within 60 minutes on 2 cores. `.ci/run` on a clean clone with an
 empty HOME:
 
-| commit | machine | whole run | unit tests | primitives | fdccii | biquad | conditions | ideal |
-|---|---|---|---|---|---|---|---|---|
-| 1cc3ee7 | 2 cores (`taskset -c 0,1`) | 1,783 s | 110 s | 186 s | 110 s | 1,121 s | 85 s | 101 s |
-| 1cc3ee7 | 8 cores | 686 s | 105 s | 68 s | 62 s | 335 s | 34 s | 25 s |
-| ee16860 | 2 cores (`taskset -c 0,1`) | 2,136 s | 97 s | 198 s | 137 s | 1,432 s | 91 s | 107 s |
-| ee16860 | 8 cores | 857 s | 116 s | 80 s | 58 s | 442 s | 57 s | 25 s |
-| a8e7c8f | 2 cores (`taskset -c 0,1`) | 1,831 s | 119 s | 191 s | 130 s | 1,112 s | 101 s | 117 s |
-| a8e7c8f | 6 cores (`taskset -c 2-7`, beside the 2-core run) | 821 s | 127 s | 72 s | 76 s | 385 s | 43 s | 36 s |
+| commit | machine | whole run | unit tests | primitives | fdccii | biquad | conditions | noise | ideal |
+|---|---|---|---|---|---|---|---|---|---|
+| ab1ba06 | 2 cores (`taskset -c 0,1`) | 2,406 s | 151 s | 213 s | 203 s | 1,531 s | 113 s | 30 s | 101 s |
+| ab1ba06 | 6 cores (`taskset -c 2-7`, beside the 2-core run) | 1,237 s | 158 s | 89 s | 123 s | 693 s | 49 s | 11 s | 35 s |
+| 1cc3ee7 | 2 cores (`taskset -c 0,1`) | 1,783 s | 110 s | 186 s | 110 s | 1,121 s | 85 s | | 101 s |
+| 1cc3ee7 | 8 cores | 686 s | 105 s | 68 s | 62 s | 335 s | 34 s | | 25 s |
+| ee16860 | 2 cores (`taskset -c 0,1`) | 2,136 s | 97 s | 198 s | 137 s | 1,432 s | 91 s | | 107 s |
+| ee16860 | 8 cores | 857 s | 116 s | 80 s | 58 s | 442 s | 57 s | | 25 s |
+| a8e7c8f | 2 cores (`taskset -c 0,1`) | 1,831 s | 119 s | 191 s | 130 s | 1,112 s | 101 s | | 117 s |
+| a8e7c8f | 6 cores (`taskset -c 2-7`, beside the 2-core run) | 821 s | 127 s | 72 s | 76 s | 385 s | 43 s | | 36 s |
 
 ee16860 adds two faults that each run a unit-test file. Its runs came at a
 slower time of this machine: the same biquad simulations took 2,650 CPU s on 2
 cores against 2,046 s for 1cc3ee7. a8e7c8f adds the 2 pF cases to the pm bench and
 the unit tests of the conveyor study; its two runs shared the machine, each on
-its own cores.
+its own cores. ab1ba06 makes the conveyor's second version the default and adds the sat,
+startup and noise benches, the crossing rows and the longer recover bench; its
+two runs shared the machine in the same way, and the biquad simulations took
+2,903 CPU s on 2 cores.
 
 signoff runs a bench's corners and samples on every core that the process may
 use (its default -j is the size of the CPU affinity set). After each signoff

@@ -121,9 +121,10 @@ built.
 The first seven rows are the specification's, the rest are the project's own
 (signoff/biquad_rows.toml and signoff/biquad.toml). "met" means met on the
 schematic, and every row stays on signoff/pending until the layout and its
-extraction exist. The figures come from `signoff run signoff/biquad.toml` of
-2026-12-25 on the tree of commit cdec2c5 (schematic, six corners, -40, 27 and
-85 C where a row asks, 40 samples for the Monte Carlo rows).
+extraction exist. The figures come from `signoff run signoff/biquad.toml` in
+`.ci/run` on commit ab1ba06 (schematic, six corners, -40, 27 and 85 C where a
+row asks, 40 samples for the Monte Carlo rows), which gave the same table as
+the run of the same netlists before that commit.
 
 The supply's spread beside its row comes from each sample's own operating
 point in the thd_mc and mc runs: 47.0 to 61.8 uA at tt 1.2 V (mean 53.8 uA,
@@ -358,8 +359,7 @@ datasheet figures, and no row holds them.
 | ff 1.2 V | 21.8 pA/rtHz | 22.1 pA/rtHz | 82.7 nA rms | 78.3 nA rms | 38.6 dB |
 | ff 1.08 V | 22.4 pA/rtHz | 23.2 pA/rtHz | 86.1 nA rms | 81.8 nA rms | 38.3 dB |
 
-The figures come from `make noise` of 2026-12-25 on the tree of commit
-cdec2c5. The kit draws each res_xhigh_po body as a behavioural resistor, which
+The figures come from `make noise` in `.ci/run` on commit ab1ba06. The kit draws each res_xhigh_po body as a behavioural resistor, which
 ngspice treats as noiseless, so only the resistor heads are counted. R1 and R2
 would add 1.29 pA/rtHz each in quadrature, 22.00 against 21.92 pA/rtHz at tt
 1.2 V in a scratch run, so every figure is low by up to about 1 %.
@@ -411,7 +411,7 @@ stage is the same; that run read 21.92 pA/rtHz.
 
 `make conditions` (`signoff sim signoff/biquad.toml conditions`) gives these
 datasheet figures, and no row holds them. Each case powers up with its
-condition applied. The run is of 2026-12-25 on the tree of commit cdec2c5.
+condition applied. The run is `make conditions` in `.ci/run` on commit ab1ba06.
 
 | case | corner | V(IN) | V(a) | V(b) | I(LP) | f0 | Q | BP peak |
 |---|---|---|---|---|---|---|---|---|
@@ -480,31 +480,33 @@ ramp costs about 100 CPU seconds.
 Each signoff run prints the CPU table of its benches (barnacle/cputime.py reads
 the last lines of every run's ngspice log), with each bench's budget on the
 extracted netlist from benches/cpu_budget.toml. The biquad's budget is 4800 CPU
-s in all, shared in proportion to each bench's schematic CPU.
+s in all, shared in proportion to each bench's schematic CPU in an 8-core run.
 
-| bench | runs | CPU s, 8 cores | share |
+| bench | runs | CPU s, 2 cores | share |
 |---|---|---|---|
-| settle | 6 | 880 | 22.8 % |
-| thd_mc | 40 | 780 | 20.2 % |
-| mc | 120 | 557 | 14.4 % |
-| pm | 6 | 496 | 12.8 % |
-| recover | 6 | 436 | 11.3 % |
-| startup | 2 | 195 | 5.0 % |
-| sat | 18 | 144 | 3.7 % |
-| thd | 6 | 87 | 2.2 % |
-| ac | 18 | 83 | 2.2 % |
-| offset | 6 | 60 | 1.6 % |
-| zout | 6 | 39 | 1.0 % |
-| supply | 3 | 31 | 0.8 % |
-| three faults, ac | 18 | 77 | 2.0 % |
-| total | 255 | 3,865 | |
+| mc | 120 | 588 | 20.3 % |
+| settle | 6 | 579 | 19.9 % |
+| thd_mc | 40 | 443 | 15.3 % |
+| pm | 6 | 391 | 13.5 % |
+| recover | 6 | 267 | 9.2 % |
+| startup | 2 | 166 | 5.7 % |
+| sat | 18 | 97 | 3.3 % |
+| thd | 6 | 87 | 3.0 % |
+| ac | 18 | 82 | 2.8 % |
+| supply | 3 | 47 | 1.6 % |
+| offset | 6 | 39 | 1.3 % |
+| zout | 6 | 38 | 1.3 % |
+| four faults, ac | 24 | 82 | 2.8 % |
+| total | 261 | 2,903 | |
 
-The figures come from the signoff run above, on 8 cores with other runs
-beside it, in which the fourth fault (zbpc_small) did not build. The biquad's
-benches cost 3,865 CPU s where the first version's cost 2,153: the folded
-conveyor simulates about 1.4 times slower, the ac bench
-runs at three temperatures, recover has five more events, and sat and startup
-are new. CI_TIMES
+The figures come from `.ci/run` on commit ab1ba06 under `taskset -c 0,1`,
+where the biquad's signoff run took 1,531 s of the whole run's 2,406 s. The
+first version's benches cost 2,046 CPU s on 2 cores. The folded conveyor
+simulates about 1.4 times slower, the ac bench runs at three temperatures,
+recover has five more events, and sat and startup are new. At the assumed
+slowdown of 4 the extracted biquad would need 11,600 CPU s against its 4,800,
+so every bench is marked over, and the extraction step must measure the
+slowdown and cut again.
 
 ## Not run
 
