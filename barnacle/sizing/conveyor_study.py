@@ -778,6 +778,23 @@ def newton(scale, area, results):
     return min(max(scale + d_scale, 0.05), 3.0), min(max(area + d_area, 0.0), 3600.0)
 
 
+def ac_trials(attempt, prefix, points, jobs, log, temps=None):
+    """[(folder, ac output)] of the attempt at each (lead scale, capacitor area), the ac runs side by side."""
+    runs = []
+    for index, (scale, area) in enumerate(points):
+        trial = replace(attempt, filter=compensation(scale, math.sqrt(max(area, 0))))
+        sub = build(trial, Path(f"{prefix}_{index}"))
+        out = sub / "runs" / "ac"
+        command = ["signoff", "sim", str(sub / "biquad.toml"), "ac", "--schematic", "--corner", ",".join(SIX),
+                   "-j", str(max(1, jobs // len(points))), "--out", str(out)]
+        if temps:
+            command += ["--at", "temp=" + ",".join(str(temp) for temp in temps)]
+        runs.append((sub, out, subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)))
+    for _, _, process in runs:
+        log.write(process.communicate()[0])
+    return [(sub, out) for sub, out, _ in runs]
+
+
 def tune(attempt, folder, jobs, log, rounds=2):
     """Newton steps on (lead scale, capacitor area) for f0_ratio and q centred at 1 over the six corners."""
     kept = kept_compensation(attempt, folder)
@@ -787,19 +804,7 @@ def tune(attempt, folder, jobs, log, rounds=2):
     scale, area = 1.0, 22.3 ** 2
     for number in range(rounds):
         points = [(scale, area), (scale * 1.2, area), (scale, area + AREA_STEP)]
-        results, processes = [], []
-        for index, (trial_scale, trial_area) in enumerate(points):
-            trial = replace(attempt, filter=compensation(trial_scale, math.sqrt(max(trial_area, 0))))
-            sub = build(trial, Path(folder) / f"tune{number}_{index}")
-            out = sub / "runs" / "ac"
-            command = ["signoff", "sim", str(sub / "biquad.toml"), "ac", "--schematic", "--corner", ",".join(SIX),
-                       "-j", str(max(1, jobs // 3)), "--out", str(out)]
-            processes.append((subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True),
-                              out))
-        for process, out in processes:
-            text, _ = process.communicate()
-            log.write(text)
-            results.append(centre(out))
+        results = [centre(out) for _, out in ac_trials(attempt, Path(folder) / f"tune{number}", points, jobs, log)]
         log.write(f"round {number}: scale {scale:.3f} area {area:.0f}: f0 {results[0][0]:.4f} q {results[0][1]:.4f}\n")
         scale, area = newton(scale, area, results)
     log.write(f"tuned: scale {scale:.3f} area {area:.0f}\n")
@@ -851,12 +856,6 @@ def tune_spread(attempt, folder, jobs, log, rounds=2, start=None):
     """
     scale, area = start or (1.0, 22.3 ** 2)
 
-    def run_ac(sub):
-        out = sub / "runs" / "ac"
-        command = ["signoff", "sim", str(sub / "biquad.toml"), "ac", "--schematic", "--corner", ",".join(SIX),
-                   "--at", "temp=" + ",".join(str(t) for t in TEMPS), "-j", str(max(1, jobs // 3)), "--out", str(out)]
-        return subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True), out
-
     def run_mc(sub):
         out = sub / "runs" / "mc"
         command = ["signoff", "sim", str(sub / "biquad.toml"), "mc", "--schematic", "--corner", ",".join(MC_CORNERS),
@@ -868,17 +867,11 @@ def tune_spread(attempt, folder, jobs, log, rounds=2, start=None):
     history = []
     for number in range(rounds + 1):
         points = [(scale, area)] if number == rounds else [(scale, area), (scale * 1.2, area), (scale, area + AREA_STEP)]
-        subs = []
-        for index, (trial_scale, trial_area) in enumerate(points):
-            trial = replace(attempt, filter=compensation(trial_scale, math.sqrt(max(trial_area, 0))))
-            subs.append(build(trial, Path(folder) / f"spread{number}_{index}"))
-        processes = [run_ac(sub) for sub in subs]
-        for process, _ in processes:
-            log.write(process.communicate()[0])
-        mc_out = run_mc(subs[0])
-        f0s, qs, shift = spread_values(processes[0][1], mc_out)
+        trials = ac_trials(attempt, Path(folder) / f"spread{number}", points, jobs, log, TEMPS)
+        mc_out = run_mc(trials[0][0])
+        f0s, qs, shift = spread_values(trials[0][1], mc_out)
         results = [(middle(f0s), middle(qs))]
-        for _, out in processes[1:]:
+        for _, out in trials[1:]:
             f0s_t, qs_t, _ = spread_values(out, mc_shift=shift)
             results.append((middle(f0s_t), middle(qs_t)))
         (f0, q) = results[0]

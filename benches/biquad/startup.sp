@@ -9,14 +9,6 @@ Vbp bp vcm 0
 Vhp hp vcm 0
 X1 in lp bp hp vcm ibias vdd 0 biquad
 
-* Rail clamps on nodes a and b, open for the operating point and the ramps. The control source carries
-* the same level in dc and at the start of its pwl, so that every power-up sees the clamp as the run does.
-Vclamp_a rail_a 0 0
-Vclamp_b rail_b 0 0
-Sclamp_a x1.a rail_a hold 0 clamp
-Sclamp_b x1.b rail_b hold 0 clamp
-Vhold hold 0 dc 0 pwl(0 0 1 0)
-.model clamp sw vt=0.5 vh=0 ron=1 roff=1e12
 
 * Judged window: its edges are breakpoints every 12.5 ns, which hold the time step near that size
 * there while the step ceiling elsewhere is coarse. Moved by alter to 5 us to 6 us after each event.
@@ -48,36 +40,10 @@ echo quiescent_error_mv = $&quiescent_error_mv
 
 * trapezoidal transients
 option method=trap
-set slowest = 0
-
-* Nodes a and b held at each pair of rails through the power-up, released at 1 us
-* These runs start from a clamped power-up, so their first point is not the checked operating point.
-* The figures name the rails 0 and v.
-set sides_a = ( 0 0 v v )
-set sides_b = ( 0 v 0 v )
-set levels_a = ( 0 0 $supply $supply )
-set levels_b = ( 0 $supply 0 $supply )
-alter @vhold[dc] = 1
-alter @vhold[pwl] = [ 0 1 1u 1 1.001u 0 ]
-alter @vwindow[pulse] = [ 0 0 6u 12.5n 12.5n 12.5n 50n 20 ]
-foreach level_a $levels_a
-  alter vclamp_a $level_a
-  alter vclamp_b $levels_b[1]
-  tran 5n 7u 0 20n
-  let window = time ge 6u
-  let error_a = abs(v(x1.a) - $op_a_v)
-  let error_b = abs(v(x1.b) - $op_b_v)
-  let found = vecmax((error_a + error_b + abs(error_a - error_b))/2*window)*1e3
-  echo recover_release_{$sides_a[1]}{$sides_b[1]}_mv = $&found
-  shift sides_a
-  shift sides_b
-  shift levels_b
-  if found > $slowest
-    set slowest = $&found
-  end
-end
-alter @vhold[dc] = 0
-alter @vhold[pwl] = [ 0 0 1 0 ]
+.endc
+.include $ROOT/benches/biquad/release.inc
+.control
+set slowest = $released
 
 * VDD, VCM and IBIAS from 0 V, every node starting at 0 V
 * A ramp takes a 100 ns step ceiling, and the window holds the judged microsecond to 12.5 ns. At 50 ns
