@@ -424,3 +424,9 @@ is now the generator's default, and the biquad holds the new rows (the biquad do
        slowdown and cut again. The second version's rows raise the biquad to
        2,903 CPU s on 2 cores (the biquad document, Cost), and the 2-core CI time is in
        the README.
+   * - 29
+     - Primitive benches test each cell alone, so none sees 24.3 fF between
+       fold-source bank drains on different loop nodes.
+     - high
+     - Run the biquad on the primitives' extracted netlists.
+     - Not built; Q falls to 0.82 there.

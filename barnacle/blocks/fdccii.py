@@ -146,7 +146,7 @@ def instances(c):
     else:
         add(bank_cell("p", c.pq_replica, [1]), ["iq_bias", "VDD", "iq_bias", "VDD"], "quiescent replica")
 
-    # with IBIAS absent, bias_off rises and holds both loop nodes low, so no output conducts
+    # with IBIAS at zero from power-up, bias_off rises and holds both loop nodes low, so no output conducts
     add(bank_cell("p", c.off_pullup, [1]), ["IBIAS", "VDD", "bias_off", "VDD"], "bias-off pull-up")
     add(bank_cell("n", c.off_switch, [1, 1]), ["bias_off", "VSS", "gn_A", "gn_B", "VSS"], "bias-off switch")
 

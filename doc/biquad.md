@@ -126,6 +126,24 @@ extraction exist. The figures come from `signoff run signoff/biquad.toml` in
 row asks, 40 samples for the Monte Carlo rows), which gave the same table as
 the run of the same netlists before that commit.
 
+With the primitives' extracted netlists in place of their schematics, Q already
+falls under 0.9 at most corners, every output carries a resonance above f0 that
+is larger than BP's gain at f0, and some mismatch samples oscillate, so every
+figure here is a schematic figure. In that run (the ac bench and a transient
+with no input but a 10 nA kick, outside CI on commit 56da75f, each primitive
+from the netlist that `signoff run signoff/primitives.toml` extracts), Q reads
+0.823 to 0.917 at 27 C, 0.923 to 1.070 at -40 C and 0.240 to 0.285 at 85 C,
+f0_ratio 1.015 to 1.032 at 27 C, 0.966 to 0.979 at -40 C and 1.069 to 1.090 at
+85 C, BP peaks again at 6.2 to 6.8 MHz with 1.36 to 2.23 times its gain near f0,
+and the gains of LP and HP reach 3.2 to 4.7 and 3.7 to 6.3 above 3 f0. Mismatch
+sample 9 oscillates at tt 1.2 V (BP 12 uA peak to peak, VDD 75 uA); the
+transient's other samples and corners were stopped unfinished. The fold-source
+bank (bank_p_1x3x3x3x3_w1_l4_f4) runs its drain tracks side by side and couples
+each neighbouring pair by 24.3 fF, which puts 24 fF across each port's folded
+input (fm to fg) and between the ports (fg_A to fm_B). Without those four
+capacitors Q reads 0.932 to 1.032 at 27 C. No bench of the biquad or the
+conveyor runs the primitives' extracted netlists.
+
 The supply's spread beside its row comes from each sample's own operating
 point in the thd_mc and mc runs: 47.0 to 61.8 uA at tt 1.2 V (mean 53.8 uA,
 sigma 3.5 uA), and at 1.08 V 45.6 to 59.8 uA (tt), 44.3 to 57.5 uA (ss) and
@@ -168,6 +186,24 @@ it ends (recover bench at the six corners at 27 C, startup bench at ss 1.08 V
 | a and b released from each rail pair | 0.121 mV | tt and ff 1.2 V |
 | ramps of 30 us, 100 us, 300 us and 1 ms | 0.002 mV | ff 1.2 V 85 C |
 | release from each rail pair at the crossings | 0.379 mV | ss 1.08 V -40 C, both at VSS |
+
+At the passive corners f0 leaves its row with the high resistor and capacitor
+corners at -40 C at tt 1.08 V, ss 1.2 V and ss 1.08 V (0.940 to 0.945), and with
+the low ones at 85 C at every corner (1.086 to 1.112) and at 27 C at tt and ff
+(1.051 to 1.065); Q falls under 0.9 only at ff 1.2 V 85 C with the low ones
+(0.886). The compensation is centred at the nominal resistor and capacitor
+corner, which every signoff corner uses. The table comes from the ac bench on
+the schematic with both passive corners set together, 36 runs outside CI on
+commit 56da75f; f0_ratio is over the ideal f0 from the same corner's R and C.
+
+| corner | high R and C: f0_ratio -40, 27, 85 C | Q -40, 27, 85 C | low R and C: f0_ratio -40, 27, 85 C | Q -40, 27, 85 C |
+|---|---|---|---|---|
+| tt 1.2 V | 0.953, 0.974, 0.993 | 0.963, 0.961, 0.967 | 1.011, 1.057, 1.102 | 0.978, 0.951, 0.908 |
+| tt 1.08 V | 0.944, 0.967, 0.986 | 0.982, 0.979, 0.988 | 1.006, 1.051, 1.097 | 1.009, 0.986, 0.974 |
+| ss 1.2 V | 0.945, 0.967, 0.986 | 0.981, 0.976, 0.981 | 1.006, 1.049, 1.094 | 1.003, 0.972, 0.930 |
+| ss 1.08 V | 0.940, 0.959, 0.977 | 1.022, 0.997, 1.006 | 1.007, 1.044, 1.086 | 1.084, 1.016, 1.011 |
+| ff 1.2 V | 0.961, 0.982, 1.002 | 0.947, 0.946, 0.951 | 1.019, 1.065, 1.112 | 0.957, 0.930, 0.886 |
+| ff 1.08 V | 0.953, 0.975, 0.997 | 0.962, 0.963, 0.971 | 1.013, 1.060, 1.109 | 0.981, 0.960, 0.946 |
 
 ## Saturation margin
 
@@ -303,6 +339,12 @@ order. The first version's damping network from IN to VCM lost Q to 0.77 and
 0.30. The rows stay on signoff/pending.
 
 ## Datasheet
+
+All three outputs carry the X loops' resonance above f0 (lp_rejection), and BP's
+gain there can reach its gain at f0. On the schematic at 27 C, BP peaks again at
+11.0 to 11.9 MHz with 0.80 to 1.07 times its gain near f0, and the gains of LP
+and HP reach 1.97 to 2.62 and 2.54 to 3.79 above 3 f0 (the ac bench with those
+maxima added, outside CI on commit 56da75f).
 
 ### Input
 
@@ -512,8 +554,6 @@ slowdown and cut again.
 
 - The layout, DRC, LVS and extraction of the biquad (step 6); every row is on
   the schematic.
-- The passive corners (ss and ff devices against high and low resistor and
-  capacitor corners); no signoff corner sets them.
 - The recover bench at -40 C and 85 C; the crossings run the startup bench
   (slow ramps and releases) only.
 - Q trim, the cascoded fold outputs and the cold-end level shift.

@@ -40,8 +40,17 @@ at 2 um. That quarters their gate area and brings L_X from about 180 uH to about
 same devices. ZBPC is a third drain of port B's output devices, so BP passes no
 fold at all.
 
-With IBIAS absent, a weak PMOS pull-up raises bias_off and two NMOS switches hold
-both loop nodes at VSS, so no output conducts.
+With IBIAS at zero from power-up, a weak PMOS pull-up raises bias_off and two
+NMOS switches hold both loop nodes at VSS, so no output conducts. Taking IBIAS
+away from a running conveyor with the pin left open does not power it down: the
+outputs go on conducting. In the biquad at the six corners at 27 C, with IBIAS
+off from 20 us for 2 ms, VDD still draws 33 to 59 uA at the end at tt and ss,
+and LP, BP and HP carry up to 65 uA meanwhile; only the ff corners fall to about
+12 nA. With the pin pulled to VSS through 100 Ohm the pull-up turns fully on and
+VDD falls to 10 nA to 0.93 uA, the ss corners highest. Nodes a and b come back
+to their operating point when IBIAS returns. The figures come from a transient
+outside CI on commit 56da75f, on the schematic and with the primitives'
+extracted netlists. No requirement asks for a power-down.
 
 ## Ports
 
@@ -137,7 +146,7 @@ run ends SIGNOFF OPEN.
 | zout_zap, zout_zbp, zout_zbpc | at least 1 MOhm | 1.115 MOhm | ff 1.08 V | 1.115 to 1.251 MOhm | met |
 | zout_zan, zout_zanc, zout_zbn, zout_zbnc | at least 1 MOhm | 1.085 MOhm | ff 1.08 V | 1.085 to 1.247 MOhm | met |
 | startup_error | at most 5 mV | 9.1e-8 mV | ff 1.08 V | 7.4e-8 to 9.1e-8 mV | met |
-| idd_off | at most 50 nA | 12.1 nA | ff 1.2 V | 1.9 to 12.1 nA | met |
+| idd_off, from a power-up with IBIAS at zero | at most 50 nA | 12.1 nA | ff 1.2 V | 1.9 to 12.1 nA | met |
 | restart_error | at most 5 mV | 0.0040 mV | ss 1.2 V | 0.0012 to 0.0040 mV | met |
 
 With both ports at 2 uA, port B's outputs read the same as port A's to four
