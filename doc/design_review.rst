@@ -429,4 +429,4 @@ is now the generator's default, and the biquad holds the new rows (the biquad do
        fold-source bank drains on different loop nodes.
      - high
      - Run the biquad on the primitives' extracted netlists.
-     - Not built; Q falls to 0.82 there.
+     - Not built; a run outside CI reads Q 0.82.
