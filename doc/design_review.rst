@@ -430,3 +430,9 @@ is now the generator's default, and the biquad holds the new rows (the biquad do
      - high
      - Run the biquad on the primitives' extracted netlists.
      - Not built; a run outside CI reads Q 0.82.
+   * - 30
+     - With IBIAS pulled to VSS, the PMOS output gates float on the unbiased
+       servo outputs, so VDD current can climb again.
+     - low
+     - None: no requirement asks for a power-down.
+     - The FDCCII sizing document narrows the claim; no bench.

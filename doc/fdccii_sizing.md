@@ -42,13 +42,14 @@ fold at all.
 
 With IBIAS at zero from power-up, a weak PMOS pull-up raises bias_off and two
 NMOS switches hold both loop nodes at VSS, so no output conducts. Taking IBIAS
-away from a running conveyor with the pin left open does not power it down: the
-outputs go on conducting. In the biquad at the six corners at 27 C, with IBIAS
-off from 20 us for 2 ms, VDD still draws 33 to 59 uA at the end at tt and ss,
-and LP, BP and HP carry up to 65 uA meanwhile; only the ff corners fall to about
-12 nA. With the pin pulled to VSS through 100 Ohm the pull-up turns fully on and
-VDD falls to 10 nA to 0.93 uA, the ss corners highest. Nodes a and b come back
-to their operating point when IBIAS returns. The figures come from a transient
+away from a running conveyor does not power it down, whether the pin is left
+open or pulled to VSS. With the pin open the outputs go on conducting: in the
+biquad at the six corners at 27 C, with IBIAS off from 20 us for 2 ms, VDD still
+draws 33 to 59 uA at the end at tt and ss, and LP, BP and HP carry up to 65 uA
+meanwhile; only the ff corners fall to about 12 nA. With the pin pulled to VSS
+through 100 Ohm, VDD first falls under 1 uA, but the PMOS output gates float, so
+the current can climb again while the bias stays off. Nodes a and b come back to
+their operating point when IBIAS returns. The figures come from a transient
 outside CI on commit 56da75f, on the schematic and with the primitives'
 extracted netlists. No requirement asks for a power-down.
 
